@@ -1,0 +1,82 @@
+algmix input 1 dB compression, low range, minimum gain
+* ======================================================================
+* compression.sp: input P1dB in six RF steps, schematic
+* ======================================================================
+
+.include ../spice/algmix_analog.spice
+
+.param vdd=1.8
+
+* ----------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------
+* Available power -30 to -5 dBm in 5 dB steps, 60 ns each from one
+* settled state. Each step settles 10 ns and is read over the next 50 ns.
+
+.param a1={2*sqrt(2*50*1e-3*10**(-30/10))}
+.param a2={2*sqrt(2*50*1e-3*10**(-25/10))}
+.param a3={2*sqrt(2*50*1e-3*10**(-20/10))}
+.param a4={2*sqrt(2*50*1e-3*10**(-15/10))}
+.param a5={2*sqrt(2*50*1e-3*10**(-10/10))}
+.param a6={2*sqrt(2*50*1e-3*10**(-5/10))}
+
+vsup     vdd     0  {vdd}
+brf      rf_src  0  v=pwl(time, 0,a1, 70n,a1, 71n,a2, 130n,a2, 131n,a3, 190n,a3, 191n,a4, 250n,a4,
++                        251n,a5, 310n,a5, 311n,a6)*sin(2*pi*2.44e9*time)
+rrf      rf_src  rf_dc 50
+cdc      rf_dc   rf_in 100p    $ off-chip DC block, so the source takes none of the CG current
+vlop     lop_src 0  sin(0 0.4 2.30g)
+vlon     lon_src 0  sin(0 -0.4 2.30g)
+rlop     lop_src lo_in_p 50
+rlon     lon_src lo_in_n 50
+iref     vdd     iref 20u
+vctl     vctl    0  0
+ven      en      0  {vdd}
+vfc      fc      0  0
+vhold    lo_hold 0  0
+vstate   lo_state 0 0
+vrange   range   0  0
+
+xdut vdd 0 rf_in lo_in_p lo_in_n lo_hold lo_state vctl range iref en fc if_p if_n algmix_analog
+
+rload    if_p    if_n 2k
+cload    if_p    if_n 0.5p
+
+* ----------------------------------------------------------------------
+* Tone demodulation at 140 MHz
+* ----------------------------------------------------------------------
+
+bifi     ifi  0  v=v(if_p,if_n)*cos(2*pi*140e6*time)
+bifq     ifq  0  v=v(if_p,if_n)*sin(2*pi*140e6*time)
+
+.tran 2p 370n 0 4p
+.save v(if_p) v(if_n) v(ifi) v(ifq)
+
+.meas tran i1 integ v(ifi) from=20n  to=70n
+.meas tran q1 integ v(ifq) from=20n  to=70n
+.meas tran i2 integ v(ifi) from=80n  to=130n
+.meas tran q2 integ v(ifq) from=80n  to=130n
+.meas tran i3 integ v(ifi) from=140n to=190n
+.meas tran q3 integ v(ifq) from=140n to=190n
+.meas tran i4 integ v(ifi) from=200n to=250n
+.meas tran q4 integ v(ifq) from=200n to=250n
+.meas tran i5 integ v(ifi) from=260n to=310n
+.meas tran q5 integ v(ifq) from=260n to=310n
+.meas tran i6 integ v(ifi) from=320n to=370n
+.meas tran q6 integ v(ifq) from=320n to=370n
+
+.meas tran vout_1 param='sqrt(i1**2+q1**2)/25n'
+.meas tran vout_2 param='sqrt(i2**2+q2**2)/25n'
+.meas tran vout_3 param='sqrt(i3**2+q3**2)/25n'
+.meas tran vout_4 param='sqrt(i4**2+q4**2)/25n'
+.meas tran vout_5 param='sqrt(i5**2+q5**2)/25n'
+.meas tran vout_6 param='sqrt(i6**2+q6**2)/25n'
+
+.meas tran pin_1 param='-30'
+.meas tran pin_2 param='-25'
+.meas tran pin_3 param='-20'
+.meas tran pin_4 param='-15'
+.meas tran pin_5 param='-10'
+.meas tran pin_6 param='-5'
+
+.end

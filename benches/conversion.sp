@@ -1,0 +1,77 @@
+algmix conversion gain, span, supply current and node headroom
+* ======================================================================
+* conversion.sp: conversion gain and control span, schematic
+* ======================================================================
+
+.include ../spice/algmix_analog.spice
+
+.param vdd=1.8
+.param prf_dbm=-40
+.param vrf_pk={2*sqrt(2*50*1e-3*10**(prf_dbm/10))}
+
+* ----------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------
+* RF -40 dBm available behind 50 ohm, LO 0.4 V peak each side behind
+* 50 ohm, both from t = 0 so the first window sees a settled LO
+
+vsup     vdd     0  {vdd}
+vrf      rf_src  0  sin(0 {vrf_pk} 2.44g)
+rrf      rf_src  rf_dc 50
+cdc      rf_dc   rf_in 100p    $ off-chip DC block, so the source takes none of the CG current
+vlop     lop_src 0  sin(0 0.4 2.30g)
+vlon     lon_src 0  sin(0 -0.4 2.30g)
+rlop     lop_src lo_in_p 50
+rlon     lon_src lo_in_n 50
+iref     vdd     iref 20u
+vctl     ctl_src 0  pwl(0 {vdd} 70n {vdd} 71n 0)
+rctl     ctl_src vctl 1k
+ven      en      0  {vdd}
+vfc      fc      0  0
+vhold    lo_hold 0  0
+vstate   lo_state 0 0
+vrange   range   0  {vdd}
+
+xdut vdd 0 rf_in lo_in_p lo_in_n lo_hold lo_state vctl range iref en fc if_p if_n algmix_analog
+
+* IF load, 2 kohm || 0.5 pF differential
+rload    if_p    if_n 2k
+cload    if_p    if_n 0.5p
+
+* ----------------------------------------------------------------------
+* Tone demodulation
+* ----------------------------------------------------------------------
+* 50 ns holds 7 IF periods and 122 RF periods exactly
+
+bifi     ifi  0  v=v(if_p,if_n)*cos(2*pi*140e6*time)
+bifq     ifq  0  v=v(if_p,if_n)*sin(2*pi*140e6*time)
+brfi     rfi  0  v=v(rf_in)*cos(2*pi*2.44e9*time)
+brfq     rfq  0  v=v(rf_in)*sin(2*pi*2.44e9*time)
+
+.tran 2p 130n 0 4p
+.save v(if_p) v(if_n) v(rf_in) v(ifi) v(ifq) v(rfi) v(rfq) i(vsup) v(xdut.node_a) v(xdut.node_b)
+
+* maximum gain, 20 to 70 ns
+.meas tran if1_i   integ v(ifi) from=20n to=70n
+.meas tran if1_q   integ v(ifq) from=20n to=70n
+.meas tran rf1_i   integ v(rfi) from=20n to=70n
+.meas tran rf1_q   integ v(rfq) from=20n to=70n
+
+* minimum gain, 80 to 130 ns
+.meas tran if2_i   integ v(ifi) from=80n to=130n
+.meas tran if2_q   integ v(ifq) from=80n to=130n
+.meas tran rf2_i   integ v(rfi) from=80n to=130n
+.meas tran rf2_q   integ v(rfq) from=80n to=130n
+
+.meas tran cg_max_db param='20*log10(sqrt(if1_i**2+if1_q**2)/sqrt(rf1_i**2+rf1_q**2))'
+.meas tran cg_min_db param='20*log10(sqrt(if2_i**2+if2_q**2)/sqrt(rf2_i**2+rf2_q**2))'
+.meas tran span_db   param='cg_max_db-cg_min_db'
+
+* supply current and node headroom at maximum gain
+.meas tran isup    avg i(vsup) from=20n to=70n
+.meas tran idd_ma  param='-isup*1e3'
+.meas tran na_min  min v(xdut.node_a) from=20n to=70n
+.meas tran nb_min  min v(xdut.node_b) from=20n to=70n
+.meas tran node_min_v param='min(na_min,nb_min)'
+
+.end

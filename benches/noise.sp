@@ -1,0 +1,79 @@
+algmix DSB noise figure estimate, quad held static
+* ======================================================================
+* noise.sp: static-LO .noise runs for the DSB NF estimate
+* ======================================================================
+* ngspice has no periodic noise analysis, so this is an estimate. The
+* quad is held in each LO state and the RF terms are read at 2.44 GHz
+* at the mixer output. The IF chain (VGA and mixer loads) is read at
+* 140 MHz on its own copy, driven by a current at the mixer output, and
+* referred back through the static transconductance. measure.noise
+* combines the five runs as F_DSB = 1 + (F_static - 1) / (8 / pi^2).
+
+.include ../spice/algmix_analog.spice
+
+.param vdd=1.8
+
+vsup     vdd     0  {vdd}
+ven      en      0  {vdd}
+vfc      fc      0  0
+vhold    lo_hold 0  {vdd}
+vhigh    high    0  {vdd}
+vlow     low     0  0
+vctl     vctl    0  {vdd}
+vrange   range   0  {vdd}
+vlop     lo_in_p 0  0
+vlon     lo_in_n 0  0
+
+* ----------------------------------------------------------------------
+* Whole circuit in each held state
+* ----------------------------------------------------------------------
+* The source resistors are noiseless, so inoise holds every other
+* source and F = 1 + inoise^2 / (4 k 290 K 50 ohm).
+
+iref_a   vdd     iref_a 20u
+vrf_a    rf_src_a 0 dc 0 ac 1
+rrf_a    rf_src_a rf_dc_a 50 noisy=0
+cdc_a    rf_dc_a  rf_in_a 100p
+xa vdd 0 rf_in_a lo_in_p lo_in_n lo_hold high vctl range iref_a en fc if_p_a if_n_a algmix_analog
+rload_a  if_p_a  if_n_a 2k
+cload_a  if_p_a  if_n_a 0.5p
+
+iref_b   vdd     iref_b 20u
+vrf_b    rf_src_b 0 dc 0 ac 1
+rrf_b    rf_src_b rf_dc_b 50 noisy=0
+cdc_b    rf_dc_b  rf_in_b 100p
+xb vdd 0 rf_in_b lo_in_p lo_in_n lo_hold low vctl range iref_b en fc if_p_b if_n_b algmix_analog
+rload_b  if_p_b  if_n_b 2k
+cload_b  if_p_b  if_n_b 0.5p
+
+* ----------------------------------------------------------------------
+* IF chain alone
+* ----------------------------------------------------------------------
+* The bleeders return to a bench source in place of the quad, so their
+* noise, already in the RF terms, stays out of this copy's output.
+
+iref_c   vdd     iref_c 20u
+xbias_c  vdd 0 iref_c en fc vb_cg_c vb_cs_c vbp_bleed_c vbn_vga_c vbp_vga_c vbg_vga_c bias
+vnode_c  node_c  0  0.7
+xload_c  vdd 0 vbp_bleed_c node_c node_c mix_p_c mix_n_c mixer_load
+xvga_c   vdd 0 mix_p_c mix_n_c if_p_c if_n_c vctl range fc vbn_vga_c vbp_vga_c vbg_vga_c vga
+iin_c    mix_n_c mix_p_c dc 0 ac 1
+cq_p     mix_p_c 0  20f
+cq_n     mix_n_c 0  20f
+rload_c  if_p_c  if_n_c 2k
+cload_c  if_p_c  if_n_c 0.5p
+cgc      vb_cg_c 0  1p
+cgs      vb_cs_c 0  1p
+
+* ----------------------------------------------------------------------
+* Analyses, in the order measure.noise reads them
+* ----------------------------------------------------------------------
+
+.noise v(xa.mix_p, xa.mix_n) vrf_a dec 1 2.44g 2.44g
+.noise v(xb.mix_p, xb.mix_n) vrf_b dec 1 2.44g 2.44g
+.noise v(if_p_c, if_n_c)     iin_c dec 1 140meg 140meg
+.noise v(mix_p_c, mix_n_c)   iin_c dec 1 140meg 140meg
+.noise v(mix_p_c, mix_n_c)   iin_c dec 1 2.44g 2.44g
+.print noise inoise_spectrum onoise_spectrum
+
+.end

@@ -1,0 +1,55 @@
+algmix wake-up with its sequencer, two enable phases
+* ======================================================================
+* wake.sp: enable to settled gain, whole circuit with sequencer
+* ======================================================================
+
+.include ../spice/algmix.spice
+
+.param vdd=1.8
+.param vrf_pk={2*sqrt(2*50*1e-3*10**(-40/10))}
+
+* ----------------------------------------------------------------------
+* Timeline
+* ----------------------------------------------------------------------
+* clk rises through vdd/2 at 5.25 ns + k 31.25 ns. rst_n is low for the
+* first 10 ns. The first wake starts 1 ns after the edge at 36.5 ns, the
+* second 1 ns before the edge at 349 ns, after 30 ns of power-down.
+
+vsup     vdd     0  {vdd}
+vclk     clk_src 0  pulse(0 {vdd} 5n 0.5n 0.5n 14.75n 31.25n)
+rclk     clk_src clk 50
+vrst     rst_src 0  pwl(0 0 10n 0 10.5n {vdd})
+rrst     rst_src rst_n 50
+ven      en_src  0  pwl(0 0 37.25n 0 37.75n {vdd} 297.25n {vdd} 297.75n 0 347.75n 0 348.25n {vdd})
+ren      en_src  en 50
+
+vrf      rf_src  0  sin(0 {vrf_pk} 2.44g)
+rrf      rf_src  rf_dc 50
+cdc      rf_dc   rf_in 100p    $ off-chip DC block, so the source takes none of the CG current
+vlop     lop_src 0  sin(0 0.4 2.30g)
+vlon     lon_src 0  sin(0 -0.4 2.30g)
+rlop     lop_src lo_in_p 50
+rlon     lon_src lo_in_n 50
+iref     vdd     iref 20u
+vctl     vctl    0  {vdd}
+vrange   range   0  {vdd}
+vhold    lo_hold 0  0
+vstate   lo_state 0 0
+
+xdut vdd 0 rf_in lo_in_p lo_in_n lo_hold lo_state vctl range iref en clk rst_n if_p if_n ready algmix
+
+rload    if_p    if_n 2k
+cload    if_p    if_n 0.5p
+cready   ready   0  20f
+
+* ----------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------
+* The table is printed every 20 ps for measure.wake, which reads the
+* IF envelope over one-period windows and the RF pin tone at the end.
+
+.options interp
+.tran 20p 610n 0 4p
+.print tran v(en) v(ready) v(rf_in) v(if_p) v(if_n)
+
+.end

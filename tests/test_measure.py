@@ -1,0 +1,262 @@
+# ======================================================================
+# test_measure.py: known-answer tests of the measurement code
+# ======================================================================
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from measure import compression, noise, runlog, start, wake
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+# ----------------------------------------------------------------------
+# Tones and edges
+# ----------------------------------------------------------------------
+
+def test_tone_picks_its_own_frequency():
+    time = np.arange(0, 100e-9 + 1e-12, 5e-12)
+    signal = 0.3 * np.sin(2 * np.pi * 140e6 * time + 0.4) + 0.05 * np.cos(2 * np.pi * 2.44e9 * time) + 1.2
+    assert runlog.tone(time, signal, 140e6, 0, 50e-9) == pytest.approx(0.3, rel=1e-3)
+    assert runlog.tone(time, signal, 2.44e9, 50e-9, 100e-9) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_tone_window_outside_run_fails():
+    time = np.arange(0, 10e-9, 1e-11)
+    with pytest.raises(runlog.MeasureError):
+        runlog.tone(time, np.zeros_like(time), 140e6, 5e-9, 20e-9)
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.array([0, 1, 2, 3, 4.0])
+    signal = np.array([0, 1, 1, 0, 0.0])
+    assert runlog.crossings(time, signal, 0.5, rising=True) == pytest.approx([0.5])
+    assert runlog.crossings(time, signal, 0.5, rising=False) == pytest.approx([2.5])
+
+
+# ----------------------------------------------------------------------
+# Compression point
+# ----------------------------------------------------------------------
+
+def test_compression_point_of_a_cubic_stage():
+    # y = x - x^3/3 loses 1 dB where x^2/3 = 1 - 10^(-1/20)
+    exact = np.sqrt(3 * (1 - 10 ** (-1 / 20)))
+    level = np.linspace(0.01, 0.8, 60)
+    gain = 20 * np.log10(1 - level ** 2 / 3)
+    found = 10 ** (compression.compression_point(20 * np.log10(level), gain) / 20)
+    assert found == pytest.approx(exact, rel=0.01)
+
+
+def test_compression_point_interpolates_between_steps():
+    assert compression.compression_point([-20, -10, 0], [10, 9.5, 8.5]) == pytest.approx(-5.0)
+
+
+def test_compression_needs_a_drop():
+    with pytest.raises(runlog.MeasureError):
+        compression.compression_point([-20, -10, 0], [10, 10.2, 9.9])
+
+
+def test_compression_refuses_falling_steps():
+    with pytest.raises(runlog.MeasureError):
+        compression.compression_point([0, -10, -20], [10, 9.5, 8.5])
+
+
+def test_compression_cli_reads_a_log(capsys):
+    assert compression.main(["v1db_v", "vin", "vout", "--log", str(CASES / "compression_run.log")]) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    # gain 3.0, 2.99, 2.875, 2.375: -1 dB (2.674) lies between 0.4 and 0.8 V
+    assert name == "v1db_v" and 0.4 < float(value) < 0.8
+    drop_3, drop_4 = 20 * np.log10(2.875 / 3), 20 * np.log10(2.375 / 3)
+    level_db = 20 * np.log10(0.4) + (-1 - drop_3) / (drop_4 - drop_3) * 20 * np.log10(2)
+    assert float(value) == pytest.approx(10 ** (level_db / 20), rel=1e-4)
+
+
+def test_compression_cli_fails_on_a_gap_or_no_log(tmp_path):
+    assert compression.main(["v1db_v", "vin", "vout", "--log", str(CASES / "gap_run.log")]) == 1
+    assert compression.main(["v1db_v", "vin", "vout", "--log", str(tmp_path / "absent.log")]) == 1
+
+
+# ----------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------
+
+def settling_tone(time, start, tau, rising=True):
+    """IF tone whose amplitude settles exponentially after start."""
+    after = np.clip(time - start, 0, None)
+    envelope = 1 - np.exp(-after / tau) if rising else 1 + 2 * np.exp(-after / tau)
+    return 0.1 * np.where(time > start, envelope, 0) * np.sin(2 * np.pi * wake.IF_HZ * time)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.arange(0, 300e-9 + 1e-12, 10e-12)
+    tau = 20e-9
+    exact = 50e-9 + tau * np.log(1 / (1 - 10 ** (-1 / 20)))
+    found = wake.settle_time(time, settling_tone(time, 50e-9, tau), 50e-9, 300e-9)
+    # a one-period window lags the envelope by up to a period
+    assert exact < found < exact + 1 / wake.IF_HZ
+
+
+def test_settle_time_from_above():
+    time = np.arange(0, 300e-9 + 1e-12, 10e-12)
+    tau = 20e-9
+    exact = 50e-9 + tau * np.log(2 / (10 ** (1 / 20) - 1))
+    found = wake.settle_time(time, settling_tone(time, 50e-9, tau, rising=False), 50e-9, 300e-9)
+    assert exact < found < exact + 1 / wake.IF_HZ
+
+
+def two_wakes(tau_first, tau_second):
+    time = np.arange(0, 800e-9, 10e-12)
+    enable = np.where((time > 50e-9) & (time < 400e-9) | (time > 450e-9), 1.8, 0.0)
+    ready = np.where((time > 200e-9) & (time < 400e-9) | (time > 600e-9), 1.8, 0.0)
+    rf_in = 0.01 * np.sin(2 * np.pi * wake.RF_HZ * time)
+    if_out = (np.where(time < 400e-9, settling_tone(time, 50e-9, tau_first), 0)
+              + np.where(time > 450e-9, settling_tone(time, 450e-9, tau_second), 0))
+    return time, enable, ready, rf_in, if_out
+
+
+@pytest.mark.parametrize("taus", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_wakes_report_the_slower_in_either_order(taus):
+    time, enable, ready, rf_in, if_out = two_wakes(*taus)
+    found = wake.wakes(time, enable, ready, rf_in, if_out, threshold=0.9)
+    times = [settled - rise for rise, settled, _, _ in found]
+    slow = times[taus.index(max(taus))]
+    assert max(times) == slow
+    assert slow == pytest.approx(30e-9 * np.log(1 / (1 - 10 ** (-1 / 20))), abs=1 / wake.IF_HZ)
+    for rise, settled, ready_time, gain in found:
+        assert gain == pytest.approx(20 * np.log10(10), abs=0.05)
+    assert found[0][2] == pytest.approx(200e-9, abs=20e-12)
+    assert found[1][2] == pytest.approx(600e-9, abs=20e-12)
+
+
+def test_wake_without_ready_fails():
+    time, enable, ready, rf_in, if_out = two_wakes(10e-9, 10e-9)
+    with pytest.raises(runlog.MeasureError):
+        wake.wakes(time, enable, np.zeros_like(ready), rf_in, if_out, threshold=0.9)
+
+
+def test_wake_cli_fails_on_garbled_or_missing_table(tmp_path):
+    assert wake.main(["--log", str(CASES / "garbled_table.log")]) == 1
+    assert wake.main(["--log", str(CASES / "compression_run.log")]) == 1
+
+
+def test_wake_cli_prints_figures(tmp_path, capsys):
+    time, enable, ready, rf_in, if_out = two_wakes(10e-9, 30e-9)
+    lines = ["Index   time v(en) v(ready) v(rf_in) v(if_p) v(if_n)"]
+    for index in range(0, len(time), 2):
+        lines.append(f"{index}\t{time[index]:.9e}\t{enable[index]:.6e}\t{ready[index]:.6e}\t{rf_in[index]:.6e}\t"
+                     f"{1.2 + if_out[index] / 2:.6e}\t{1.2 - if_out[index] / 2:.6e}")
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n")
+    assert wake.main(["--log", str(log)]) == 0
+    figures = runlog.measures(capsys.readouterr().out)
+    assert figures["cg_final_db"] == pytest.approx(20, abs=0.02)
+    assert figures["wake_ns"] == pytest.approx(figures["wake2_ns"])
+    assert figures["ready_margin_ns"] < 150 - figures["wake1_ns"]
+
+
+# ----------------------------------------------------------------------
+# Noise figure
+# ----------------------------------------------------------------------
+
+
+SOURCE = 4 * noise.BOLTZMANN * noise.T0 * noise.SOURCE_OHMS
+
+
+def noise_log(rows):
+    lines = []
+    for frequency, inoise, onoise in rows:
+        lines += ["Index   frequency       inoise_spectrum onoise_spectrum",
+                  "-" * 40, f"0\t{frequency:e}\t{inoise:e}\t{onoise:e}\t"]
+    return "\n".join(lines) + "\n"
+
+
+def test_noise_factor_of_a_known_chain():
+    # static front end F = 2 (inoise^2 = source), gain 10 into 100 ohm,
+    # IF chain adds a current noise equal to the source's own
+    gm = 0.1
+    static = [(2.44e9, math.sqrt(SOURCE), 10 * math.sqrt(SOURCE))] * 2
+    chain_mix = (140e6, 1e-12, 1e-10)
+    chain_if = (140e6, math.sqrt(1e-24 + SOURCE * gm ** 2), 1e-9)
+    chain_rf = (2.44e9, 1.0, 100.0)
+    factors = noise.nf_dsb(static, chain_if, chain_mix, chain_rf)
+    assert factors[0] == pytest.approx(1 + 2 / noise.DSB_WEIGHT, rel=1e-6)
+
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
+def test_noise_reports_the_worse_state_in_either_order(tmp_path, capsys, order):
+    rows = [(2.44e9, math.sqrt(SOURCE * extra), 10 * math.sqrt(SOURCE * extra)) for extra in order]
+    rows += [(140e6, 2e-12, 1e-9), (140e6, 1e-12, 1e-10), (2.44e9, 1.0, 100.0)]
+    log = tmp_path / "run.log"
+    log.write_text(noise_log(rows))
+    assert noise.main(["--log", str(log)]) == 0
+    figures = runlog.measures(capsys.readouterr().out)
+    worst = max(figures["nf_high_db"], figures["nf_low_db"])
+    assert figures["nf_dsb_db"] == pytest.approx(worst, abs=1e-4)
+    assert worst > 10 * math.log10(1 + 2 / noise.DSB_WEIGHT)
+
+
+def test_noise_fails_on_a_missing_table(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(noise_log([(2.44e9, 1e-9, 1e-8)] * 4))
+    assert noise.main(["--log", str(log)]) == 1
+    assert noise.main(["--log", str(tmp_path / "absent.log")]) == 1
+
+
+def test_table_joins_split_columns_and_pages():
+    text = "\n".join([
+        "Index   time            v(en)", "-----", "0\t0.0\t0.0", "1\t1e-9\t1.8",
+        "Index   time            v(en)", "-----", "2\t2e-9\t1.8",
+        "Index   time            v(if_p)", "-----", "0\t0.0\t0.5", "1\t1e-9\t0.6", "2\t2e-9\t0.7",
+    ])
+    time, enable, if_p = runlog.table(text, ["time", "v(en)", "v(if_p)"])
+    assert list(time) == [0.0, 1e-9, 2e-9]
+    assert list(enable) == [0.0, 1.8, 1.8]
+    assert list(if_p) == [0.5, 0.6, 0.7]
+
+
+def test_table_fails_on_a_column_missing_from_some_rows():
+    text = "\n".join(["Index time v(en)", "0\t0.0\t0.0", "1\t1e-9\t1.8", "Index time v(if_p)", "0\t0.0\t0.5"])
+    with pytest.raises(runlog.MeasureError):
+        runlog.table(text, ["time", "v(en)", "v(if_p)"])
+
+
+# ----------------------------------------------------------------------
+# LO start-up
+# ----------------------------------------------------------------------
+
+
+
+
+def lo_drive(swing_from):
+    """Square LO on both phases whose swing is full only after swing_from."""
+    time = np.arange(0, 60e-9, 2e-12)
+    enable = np.where(time > 5e-9, 1.8, 0.0)
+    square = np.sign(np.sin(2 * np.pi * start.LO_HZ * time))
+    amplitude = np.where(time > swing_from, 0.9, 0.5)
+    lo_p = 0.9 + amplitude * square
+    return time, enable, lo_p, 1.8 - lo_p
+
+
+@pytest.mark.parametrize("swing_from", [12e-9, 30e-9])
+def test_start_time_follows_the_swing(swing_from):
+    time, enable, lo_p, lo_n = lo_drive(swing_from)
+    found = start.start_time(time, enable, lo_p, lo_n, 1.8)
+    exact = swing_from - 5e-9
+    # resolution is one LO period
+    assert found == pytest.approx(exact, abs=1 / start.LO_HZ)
+
+
+def test_start_time_fails_when_only_one_phase_swings():
+    time, enable, lo_p, lo_n = lo_drive(12e-9)
+    weak = 0.9 + 0.5 * np.sign(np.sin(2 * np.pi * start.LO_HZ * time))
+    found = start.start_time(time, enable, lo_p, weak, 1.8)
+    assert found >= time[-1] - 5e-9 - 1 / start.LO_HZ
+
+
+def test_start_cli_fails_on_missing_columns(tmp_path):
+    assert start.main(["--log", str(CASES / "garbled_table.log")]) == 1
+    assert start.main(["--log", str(tmp_path / "absent.log")]) == 1
