@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist main test pytest signoff clean
+.PHONY: all deps netlist main test pytest signoff plots clean
 
 all: netlist
 
@@ -39,10 +39,25 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 # Main run and tests
 # ----------------------------------------------------------------------
 
-main: netlist
-	signoff sim signoff/algmix.toml conversion --corner tt
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-pytest:
+# The whole circuit at the typical corner, one bench after the other, and
+# the rows they print gathered into one table.
+MAIN_BENCHES := conversion compression noise match wake
+
+main: deps netlist
+	@mkdir -p build/main
+	@for bench in $(MAIN_BENCHES); do \
+	    echo "== $$bench"; \
+	    signoff sim signoff/algmix.toml $$bench --corner tt > build/main/$$bench.log 2>&1 \
+	        || { cat build/main/$$bench.log; exit 1; }; \
+	    grep '^row ' build/main/$$bench.log; done
+	@echo
+	@head -n 2 build/signoff/algmix.sim.conversion/spec/table.md
+	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/algmix.sim.$$bench/spec/table.md; done
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
@@ -50,6 +65,10 @@ signoff: netlist
 	    signoff run $$config || exit 1; done
 
 test: netlist pytest signoff
+
+# datasheet curves from the runs that main leaves
+plots: main
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

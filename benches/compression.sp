@@ -10,15 +10,15 @@ algmix input 1 dB compression, low range, minimum gain
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
-* Available power -30 to -5 dBm in 5 dB steps, 60 ns each from one
-* settled state. Each step settles 10 ns and is read over the next 50 ns.
+* Available power -30, -20, -15, -12, -9 and -6 dBm, finer near the
+* knee, 60 ns each from one settled state. Each step settles 10 ns and is read over the next 50 ns.
 
 .param a1={2*sqrt(2*50*1e-3*10**(-30/10))}
-.param a2={2*sqrt(2*50*1e-3*10**(-25/10))}
-.param a3={2*sqrt(2*50*1e-3*10**(-20/10))}
-.param a4={2*sqrt(2*50*1e-3*10**(-15/10))}
-.param a5={2*sqrt(2*50*1e-3*10**(-10/10))}
-.param a6={2*sqrt(2*50*1e-3*10**(-5/10))}
+.param a2={2*sqrt(2*50*1e-3*10**(-20/10))}
+.param a3={2*sqrt(2*50*1e-3*10**(-15/10))}
+.param a4={2*sqrt(2*50*1e-3*10**(-12/10))}
+.param a5={2*sqrt(2*50*1e-3*10**(-9/10))}
+.param a6={2*sqrt(2*50*1e-3*10**(-6/10))}
 
 vsup     vdd     0  {vdd}
 brf      rf_src  0  v=pwl(time, 0,a1, 70n,a1, 71n,a2, 130n,a2, 131n,a3, 190n,a3, 191n,a4, 250n,a4,
@@ -73,10 +73,10 @@ bifq     ifq  0  v=v(if_p,if_n)*sin(2*pi*140e6*time)
 .meas tran vout_6 param='sqrt(i6**2+q6**2)/25n'
 
 .meas tran pin_1 param='-30'
-.meas tran pin_2 param='-25'
-.meas tran pin_3 param='-20'
-.meas tran pin_4 param='-15'
-.meas tran pin_5 param='-10'
-.meas tran pin_6 param='-5'
+.meas tran pin_2 param='-20'
+.meas tran pin_3 param='-15'
+.meas tran pin_4 param='-12'
+.meas tran pin_5 param='-9'
+.meas tran pin_6 param='-6'
 
 .end

@@ -23,7 +23,9 @@ vlop     lop_src 0  sin(0 0.4 2.30g)
 vlon     lon_src 0  sin(0 -0.4 2.30g)
 rlop     lop_src lo_in_p 50
 rlon     lon_src lo_in_n 50
-iref     vdd     iref 20u
+* the reference has its own supply, so idd is the macro's alone
+vrefsup  ref_sup 0  {vdd}
+iref     ref_sup iref 20u
 vctl     ctl_src 0  pwl(0 {vdd} 70n {vdd} 71n 0)
 rctl     ctl_src vctl 1k
 ven      en      0  {vdd}

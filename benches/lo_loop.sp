@@ -1,4 +1,4 @@
-* lo_loop: loop gain of the self-biased LO input inverter
+algmix LO input stage loop gain and phase margin
 * ======================================================================
 * lo_loop.sp: LO input inverter loop gain and gain
 * ======================================================================
@@ -21,18 +21,32 @@ vqs    qs     0   0.68
 vqd    qd     0   1.33
 
 * ----------------------------------------------------------------------
+* Copy r: feedback resistor at DC
+* ----------------------------------------------------------------------
+* 1 uA from a1 to g1 gives the cell's own Rf, which scales copy v.
+
+vlo_rp  lo_rsp 0 dc 0 ac 0
+vlo_rn  lo_rsn 0 dc 0 ac 0
+rlo_rp  lo_rsp lo_rin_p 50
+rlo_rn  lo_rsn lo_rin_n 50
+xr      vdd 0 lo_rin_p lo_rin_n en hold state lo_rp lo_rn lo_buffer
+iinjr   xr.a1_p xr.g1_p dc 1u
+
+xqr 0 0 0 lo_rp lo_rn qs qs qd qd 0 algmix_core
+
+* ----------------------------------------------------------------------
 * Copy v: voltage injection at the feedback resistor
 * ----------------------------------------------------------------------
 * The series test voltage between the resistor and g1 is applied as its
-* Norton equivalent (a current 1/Rf from a1 to g1), because the loop is
-* inside the cell. Its DC value first measures the cell's own Rf.
+* Norton equivalent, a current from a1 to g1, because the loop is inside
+* the cell. It is 1 A here, and measure.loop scales it by 1/Rf.
 
-vlo_vp  lo_vsp 0 dc 0 ac 0 sin(0  0.4 {flo})
-vlo_vn  lo_vsn 0 dc 0 ac 0 sin(0 -0.4 {flo})
+vlo_vp  lo_vsp 0 dc 0 ac 0
+vlo_vn  lo_vsn 0 dc 0 ac 0
 rlo_vp  lo_vsp lo_vin_p 50
 rlo_vn  lo_vsn lo_vin_n 50
 xv      vdd 0 lo_vin_p lo_vin_n en hold state lo_vp lo_vn lo_buffer
-iinj    xv.a1_p xv.g1_p dc 1u ac 0
+iinj    xv.a1_p xv.g1_p dc 0 ac 1
 
 xqv 0 0 0 lo_vp lo_vn qs qs qd qd 0 algmix_core
 
@@ -40,8 +54,8 @@ xqv 0 0 0 lo_vp lo_vn qs qs qd qd 0 algmix_core
 * Copy i: current injection at g1
 * ----------------------------------------------------------------------
 
-vlo_ip  lo_isp 0 dc 0 ac 0 sin(0  0.4 {flo})
-vlo_in  lo_isn 0 dc 0 ac 0 sin(0 -0.4 {flo})
+vlo_ip  lo_isp 0 dc 0 ac 0
+vlo_in  lo_isn 0 dc 0 ac 0
 rlo_ip  lo_isp lo_iin_p 50
 rlo_in  lo_isn lo_iin_n 50
 xi      vdd 0 lo_iin_p lo_iin_n en hold state lo_ip lo_in lo_buffer
@@ -52,35 +66,16 @@ xqi 0 0 0 lo_ip lo_in qs qs qd qd 0 algmix_core
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
-* Analyses run from .control, so that the results can be combined.
-* Middlebrook's voltage and current ratios give the exact loop gain
-* T = (Tv Ti - 1) / (Tv + Ti + 2).
+* measure.loop combines Middlebrook's voltage and current ratios into
+* the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2), and reads the stage
+* gain a1/g1 of copy i at 2.30 GHz.
 
-.control
-op
-let rf = (v(xv.g1_p) - v(xv.a1_p)) / 1u
-let gf = 1 / rf
-alter iinj dc = 0
-alter @iinj[acmag] = gf
-ac dec 100 1e5 3e10
+vdummy  sweep 0 0
+.dc vdummy 0 0 1
+.print dc v(xr.g1_p) v(xr.a1_p)
 
-let vfwd   = v(xv.g1_p)
-let tv     = -(vfwd - 1) / vfwd
-let iback  = (v(xi.g1_p) - v(xi.a1_p)) * op1.gf
-let ti     = iback / (1 - iback)
-let tloop  = (tv * ti - 1) / (tv + ti + 2)
-let tdb    = db(tloop)
-let tdeg   = 180 / pi * cph(tloop)
-let gstage = mag(v(xi.a1_p) / v(xi.g1_p))
-
-meas ac t0_db   find tdb   at=1e6
-meas ac fc_hz   when tdb=0 fall=1
-meas ac ph_c    find tdeg  when tdb=0 fall=1
-meas ac gain_2g3 find gstage at=2.3e9
-let rf_kohm = op1.rf / 1000
-let pm_deg   = 180 + ph_c
-print rf_kohm
-print pm_deg
-.endc
+.ac dec 100 1e5 3e10
+.save v(xr.g1_p) v(xr.a1_p) v(xv.g1_p) v(xi.g1_p) v(xi.a1_p)
+.print ac vr(xv.g1_p) vi(xv.g1_p) vr(xi.g1_p) vi(xi.g1_p) vr(xi.a1_p) vi(xi.a1_p)
 
 .end

@@ -1,4 +1,4 @@
-* lo_start: LO buffer start-up from power-down
+algmix LO buffer start-up from power-down
 * ======================================================================
 * lo_start.sp: LO buffer enable to full-swing quad drive
 * ======================================================================

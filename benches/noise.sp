@@ -56,7 +56,7 @@ iref_c   vdd     iref_c 20u
 xbias_c  vdd 0 iref_c en fc vb_cg_c vb_cs_c vbp_bleed_c vbn_vga_c vbp_vga_c vbg_vga_c bias
 vnode_c  node_c  0  0.7
 xload_c  vdd 0 vbp_bleed_c node_c node_c mix_p_c mix_n_c mixer_load
-xvga_c   vdd 0 mix_p_c mix_n_c if_p_c if_n_c vctl range fc vbn_vga_c vbp_vga_c vbg_vga_c vga
+xvga_c   vdd 0 mix_p_c mix_n_c if_p_c if_n_c vctl range fc en vbn_vga_c vbp_vga_c vbg_vga_c vga
 iin_c    mix_n_c mix_p_c dc 0 ac 1
 cq_p     mix_p_c 0  20f
 cq_n     mix_n_c 0  20f

@@ -19,7 +19,8 @@ vlop     lop_src 0  sin(0 0.4 2.30g)
 vlon     lon_src 0  sin(0 -0.4 2.30g)
 rlop     lop_src lo_in_p 50
 rlon     lon_src lo_in_n 50
-iref     vdd     iref 20u
+vrefsup  ref_sup 0  {vdd}
+iref     ref_sup iref 20u
 vctl     vctl    0  {vdd}
 vrange   range   0  {vdd}
 vhold    lo_hold 0  0
@@ -34,8 +35,9 @@ cready   ready   0  20f
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
-* The bench reference is a separate source, so its 20 uA is not in
-* vsup. Averaged over two clock periods after the first edges.
+* The reference current comes from its own bench supply, so vsup
+* carries only the macro's own current. Averaged over two clock periods
+* after the first edges.
 
 .tran 10p 100n 0 10p
 .save i(vsup)

@@ -1,11 +1,11 @@
-* vga_compression testbench
+algmix VGA input compression through the mixer load
 * ======================================================================
 * vga_compression.sp: VGA input compression through the mixer load
 * ======================================================================
 * The switching quad is replaced by an ideal differential Norton current
-* at mix_p/mix_n, and the bias cell by ideal currents into replica
-* devices. Both are testbench stimulus only. The mixer_load bleeders are
-* parked at vdd because no quad sinks their current here.
+* at mix_p/mix_n, as testbench stimulus. The bias cell feeds the VGA from
+* the bench reference. The mixer_load bleeders are parked at vdd because
+* no quad sinks their current here.
 
 .param idc=1.9m fif=140e6 fsum=4.74e9 tif={1/fif}
 .param a1=0.1m a2=0.6m a3=1.0m a4=1.4m a5=1.8m a6=2.2m
@@ -20,21 +20,15 @@ Vrange range 0 0
 Vfc    fc    0 0
 
 * ----------------------------------------------------------------------
-* Bias replicas, ideal currents
+* Bias
 * ----------------------------------------------------------------------
+* The CG and CS bias lines carry their core's bypass load.
 
-Itail  vdd    vbn  50u
-XQNS   vbn    tail_d 0 sky130_fd_pr__res_high_po_0p35 L=6.2
-XQN    tail_d vbn  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0387 nrs=0.0387 sa=0 sb=0 sd=0
-
-Ibleed vbp     0   16.5u
-XQPR   vdd     bleed_s 0 sky130_fd_pr__res_high_po_1p41 L=23.7
-XQPS   bleed_d vbp 0 sky130_fd_pr__res_high_po_0p35 L=27.7
-XQP    bleed_d vbp bleed_s vdd sky130_fd_pr__pfet_01v8 L=0.25 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
-
-Igate  vdd     vbg 40u
-XQG    vbg     vbg gate_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
-XQGR   gate_s  0   0 sky130_fd_pr__res_high_po_0p35 L=8
+Iref   vdd     iref 20u
+Ven    en      0    {vdd}
+Xbias  vdd 0 iref en fc vb_cg vb_cs vbp_bleed vbn vbp vbg bias
+Cgcg   vb_cg   0    1p
+Cgcs   vb_cs   0    1p
 
 * ----------------------------------------------------------------------
 * Quad stand-in and mixer load
@@ -53,7 +47,7 @@ Xload vdd 0 vdd vdd vdd mix_p mix_n mixer_load
 * VGA and IF load
 * ----------------------------------------------------------------------
 
-Xvga  vdd 0 mix_p mix_n if_p if_n vctl range fc vbn vbp vbg vga
+Xvga  vdd 0 mix_p mix_n if_p if_n vctl range fc en vbn vbp vbg vga
 Rload if_p if_n 2k
 Cload if_p if_n 0.5p
 Cwp   if_p 0 30f

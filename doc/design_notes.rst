@@ -45,17 +45,149 @@ corner named.
    node_a and node_b at 0.49 V or more over the LO cycle (tt) for a gate load
    of 38 fF per phase.
 
-2. Bench traps
+2. IF VGA
+---------
+
+2.1 Flicker noise of a short pair
+   A pair of W 60 um and L 0.15 um had as much 1/f noise as thermal noise at
+   140 MHz, 3.09 nV/rtHz in all. An LVT pair of W 200 um and L 0.25 um gives
+   1.85 nV/rtHz (tt, high range).
+
+2.2 Gate resistor noise through the coupling capacitor
+   A 25 kohm gate resistor behind 1.8 pF added 9% to the input noise power
+   through the capacitor's impedance. The gate resistors are now about
+   130 kohm behind 3.2 pF.
+
+2.3 Triode pMOS off at ss_cold
+   A standard-Vt triode pMOS did not turn on at ss_cold, and the span fell
+   to 1.2 dB. pfet_01v8_lvt with L 0.35 um fixes it.
+
+2.4 Open-loop output level
+   Open-loop bleeders ran about 10% low against their replica through
+   channel-length modulation, which left the output at 1.00 to 1.09 V at
+   ss_cold and 0.05 V of bleeder margin at ss_hot. A common-mode loop now
+   trims the bleeder current so the outputs sit at 3/4 vdd.
+
+2.5 Loop amplifier starved
+   With a standard-Vt pMOS mirror (V_SG 1.25 V) the loop amplifier starved
+   its input pair and settled the wrong way. An LVT mirror fixes it.
+
+2.6 Low-range headroom
+   With the low-range degeneration the sources follow the gates by about
+   80%, so the pair and tail each need about 0.25 V more V_DS, and v1db fell
+   to 0.457 V at ss_hot. A cascode gate from a poly-offset replica would need
+   about 1.65 V at ss_cold. A 7/8 vdd divider with a W 240 um LVT cascode
+   fixes it.
+
+2.7 Replicas pushed into triode
+   Drain-to-gate shift resistors in the replicas drove them toward triode at
+   the high-resistor corners, and the pair drew 2.3 mA at ff_hot with the
+   loop saturated. Smaller shifts fix it.
+
+2.8 Loop capacitor too large
+   A 2 pF loop capacitor left the output common mode 74 mV off when fc fell
+   at 100 ns. 0.5 pF fixes it.
+
+3. LO buffer
+------------
+
+3.1 Hold levels inverted
+   After the hold gating moved to the third stage, an odd number of
+   inversions followed it, so lo_p came out as the inverse of lo_state. The
+   up and down decode was swapped.
+
+3.2 Slow edges
+   With the gated stage just ahead of the final inverter, its series stacks
+   were too weak to drive the output stage. The gating moved to the small
+   third stage, and plain skewed inverters now drive the quad.
+
+3.3 Power-down leakage
+   Standard pMOS devices parked off (the skewed stage's pull-up and the
+   first-stage header) leaked 4.7 uA at ff_hot. Both are now pfet_01v8_hvt,
+   and the buffer leaks 0.31 uA there.
+
+3.4 First-stage gain at ss_hot
+   The first stage gave a gain of 3.2 at 2.30 GHz at ss_hot, because it was
+   small and its header and footer switches added resistance. Both were
+   widened about 1.5 times, for a gain of 4.37 at 60 uA.
+
+3.5 Loop not breakable from the deck
+   The feedback loop of the self-biased stage is inside the cell, so a
+   series test source cannot be inserted from the deck. The series voltage
+   is applied as its Norton current across the cell's own feedback
+   resistor, and the result was checked against a replica stage with a true
+   series source (185.2 against 184.9 MHz crossover at tt).
+
+4. Bias and wake-up
+-------------------
+
+4.1 VGA stuck at vdd after wake-up
+   In the first whole-circuit wake the VGA outputs stayed at vdd for the
+   whole 260 ns. The reference node and the pMOS master had about 3 pF of
+   mirror gates on 20 uA, so the VGA gate bias was still near 0 V when fc
+   fell, and the VGA gates then crept up through their 420 ns coupling time
+   constant. The nMOS mirror gates are now driven by an LVT follower from
+   the reference diode, the pMOS master carries 160 uA, and the VGA tail,
+   bleeder and gate replicas run at 200, 140 and 320 uA, so every bias line
+   settles while fc is high. The fast-charge gates on the VGA gate line
+   were widened to 16 um. The wake at tt now settles in 128.6 ns.
+
+4.2 Fast-charge gates too small
+   At ss_hot the bias outputs still moved by 14 to 45 mV after fc fell. The
+   fast-charge transmission gates (2 and 4 um) had on-resistances near the
+   20 kohm filter resistors at 1.62 V, so the outputs lagged their replicas
+   while fc was high. The gates are now 8 and 16 um (16 and 32 um on the VGA
+   gate line).
+
+4.3 Boost legs off density
+   Boost legs switched in parallel with the VGA gate and bleeder replicas
+   while fc was high set their outputs 30 to 45 mV away from the plain
+   replicas at ss_hot, because their series switches added source
+   resistance. They were removed, and the two replicas run at 320 uA and
+   140 uA all the time instead.
+
+4.4 Reference follower discharge
+   The follower that drives the nMOS mirror gates was biased by 60 kohm,
+   which discharges 3.6 pF of gates with a 216 ns time constant after the
+   start-up overshoot. It is now 15 kohm.
+
+4.5 Power-down current
+   The first power-down run at ff_hot read 30.7 uA. The bench reference
+   current was taken from the macro's supply node (20 uA), and the VGA's
+   cascode divider drew about 8 uA with en low. The reference now has its
+   own bench supply, and an nMOS switch on en opens the divider. The run
+   now reads 1.07 uA.
+
+4.6 Sign of the reflection
+   The first match run reported S11 of -1 dB. The deck formed 2 v - 1 from
+   a 2 V source, which is the reflection plus one. It now forms v - 1.
+
+5. Bench traps
 --------------
 
-2.1 Resistor temperature in .noise
+5.1 Resistor temperature in .noise
    An ngspice resistor given temp=16.85 made the noise of about 317 K, and
    dtemp written from temper made none at all. The noise benches therefore
    use a noiseless source resistor (noisy=0) and take
    F = 1 + inoise^2 / (4 k T0 R_S) with T0 = 290 K.
 
-2.2 Double runs in batch mode
+5.2 Double runs in batch mode
    A deck with run in its .control block is simulated twice by ngspice in
    batch mode, and the measures in the control block then read an empty
    vector. The decks measure with .meas alone, and the thread count is set
    by the configuration's spice init.
+
+5.3 AC measures lose their vectors
+   A .meas ac on vm() or vdb() alone saved no vector (ngspice warns that it
+   cannot parse vm), and the run then ended with "no data saved" and "Too
+   many iterations without convergence", which reads like a convergence
+   failure. The decks .save every node that an AC or noise measure reads.
+
+5.4 Split print tables
+   A .print with more columns than fit in 80 characters comes out as
+   several tables, each with a page header. measure.runlog joins them by
+   the index column.
+
+5.5 No pi in parameters
+   ngspice's .param expressions have no pi, so the upper level writes the
+   number. B-sources do know pi.

@@ -11,7 +11,9 @@ algmix design review
 The plan was reviewed by hand calculation before any circuit was drawn, and
 again later from the specification and the plan alone. The table below gives
 each failing case that was found, its severity, the fix now in the design, and
-the bench, row or run that covers it. Nothing in these reviews was simulated.
+the bench, row or run that covers it. The reviews themselves simulated
+nothing. Section 2 gives the runs made afterwards on the second review's
+cases.
 
 .. list-table::
    :header-rows: 1
@@ -95,14 +97,17 @@ the bench, row or run that covers it. Nothing in these reviews was simulated.
      - The VGA output level is the open-loop difference of the pair and
        bleeder currents, so 5% bleeder mismatch moves it by about 0.1 V.
      - major
-     - See section 2.
-     - See section 2.
+     - A common-mode loop trims the bleeders so the outputs sit at 3/4 vdd.
+     - cm_loop (vga_cm_stability, project row); the mismatch run of gain
+       and P1dB is not built yet and is listed
    * - 12
      - At 5.5 mS the VGA pair and its bleeders give about 3.7 nV/rtHz, above
        the 2.5 nV/rtHz budget, which costs the NF row at ss_hot.
      - major
-     - See section 2.
-     - noise (nf_dsb)
+     - Split tails with a poly degeneration resistor that the range pin
+       shorts, so the high range has about 26 mS and the low range is
+       degenerated for compression at the same current.
+     - noise (nf_dsb), vga_compression
    * - 13
      - The 4.74 GHz sum product reaches the VGA input with about the IF's
        amplitude and lowers the VGA's own compression point.
@@ -111,7 +116,32 @@ the bench, row or run that covers it. Nothing in these reviews was simulated.
        vga_compression drives the sum tone with the IF tone.
      - vga_compression, compression
 
-2. Status of findings 11 to 13
-------------------------------
+2. Second review
+----------------
 
-Findings 11 to 13 came from the second review.
+Findings 11 to 13 came from the second review. Each was first run on the
+block alone at the corner it names, and the table below gives what those
+runs showed. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - No.
+     - Run
+     - Result
+   * - 11
+     - VGA alone with its main bleeders moved by 7% either way at ss_hot and
+       ss_cold, loop held open and closed.
+     - Open, the output moved by about 60 mV, the bleeder margin fell to
+       0.07 V at ss_hot and v1db to 0.524 V at ss_cold. Closed, the output
+       moved by 6 mV at most, the gain by 0.2 dB and v1db by 0.003 V.
+   * - 12
+     - .noise of the VGA at 140 MHz in each range.
+     - 1.85 nV/rtHz in the high range at tt and 2.40 nV/rtHz at ss_hot,
+       6.97 nV/rtHz in the low range at tt.
+   * - 13
+     - Transient of the mixer with the MIM across its outputs.
+     - The sum tone at the VGA input is 15 dB below the IF at tt (12.7 dB at
+       ff_cold), where it was 4.4 dB below without the MIM. The MIM costs
+       0.12 dB of IF gain.

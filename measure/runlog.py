@@ -47,14 +47,24 @@ def series(text, prefix):
     return np.array([found[f"{prefix}_{step}"] for step in steps])
 
 
-def table(text, columns):
-    """Columns of a .print tran table, joined by index across page breaks and column splits."""
+TITLES = ("Transient Analysis", "AC Analysis", "DC transfer characteristic", "Noise Spectral Density Curves")
+
+
+def table(text, columns, analysis=None, min_rows=2):
+    """Columns of a .print table, joined by index across page breaks and column splits.
+
+    With analysis (one of TITLES), only the tables printed under that title are read.
+    """
     wanted = [column.lower() for column in columns]
-    rows, header = {}, None
+    rows, header, title = {}, None, None
     for line in text.splitlines():
         words = line.split()
+        found = [name for name in TITLES if name in line]
+        if found:
+            title, header = found[0], None
+            continue
         if words and words[0] == "Index":
-            header = [word.lower() for word in words[1:]]
+            header = [word.lower() for word in words[1:]] if analysis in (None, title) else None
             continue
         if header is None or not words or not re.fullmatch(r"\d+", words[0]):
             continue
@@ -65,13 +75,13 @@ def table(text, columns):
         except ValueError as error:
             raise MeasureError(f"unreadable table row: {line.strip()}") from error
         rows.setdefault(int(words[0]), {}).update(values)
-    if len(rows) < 2:
+    if len(rows) < min_rows:
         raise MeasureError(f"no printed table with columns {', '.join(columns)}")
     missing = [column for column in wanted if any(column not in row for row in rows.values())]
     if missing:
         raise MeasureError(f"table has no column {missing[0]} in every row")
     data = np.array([[rows[index][column] for column in wanted] for index in sorted(rows)])
-    if np.any(np.diff(data[:, 0]) <= 0):
+    if len(data) > 1 and np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError("table times do not rise with the index")
     return [data[:, index] for index in range(len(wanted))]
 

@@ -12,7 +12,7 @@ xbias  vdd vss iref en fc vb_cg vb_cs vbp_bleed vbn_vga vbp_vga vbg_vga bias
 xlo    vdd vss lo_in_p lo_in_n en lo_hold lo_state lo_p lo_n lo_buffer
 xcore  rf_in vb_cg vb_cs lo_p lo_n node_a node_b mix_p mix_n vss algmix_core
 xload  vdd vss vbp_bleed node_a node_b mix_p mix_n mixer_load
-xvga   vdd vss mix_p mix_n if_p if_n vctl range fc vbn_vga vbp_vga vbg_vga vga
+xvga   vdd vss mix_p mix_n if_p if_n vctl range fc en vbn_vga vbp_vga vbg_vga vga
 
 * ----------------------------------------------------------------------
 * Input inductor, off the drawn core

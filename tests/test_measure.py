@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from measure import compression, noise, runlog, start, wake
+from measure import compression, loop, noise, runlog, start, wake
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -260,3 +260,59 @@ def test_start_time_fails_when_only_one_phase_swings():
 def test_start_cli_fails_on_missing_columns(tmp_path):
     assert start.main(["--log", str(CASES / "garbled_table.log")]) == 1
     assert start.main(["--log", str(tmp_path / "absent.log")]) == 1
+
+
+# ----------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------
+
+
+
+
+def two_pole(frequency, dc_gain=20.0, first=200e6, second=5e9):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def injections(true_loop, rf_ohms, ratio=3.0):
+    """Bench values whose Middlebrook ratios combine to true_loop; ratio sets how Ti sits against T."""
+    current_ratio = ratio * true_loop + 1
+    voltage_ratio = 1 / (1 / (1 + true_loop) - 1 / (1 + current_ratio)) - 1
+    forward = rf_ohms / (1 + voltage_ratio)
+    back = current_ratio / (1 + current_ratio)
+    stage_in = np.ones_like(true_loop)
+    return forward, stage_in, stage_in - back * rf_ohms
+
+
+def exact_margin(frequency):
+    dense = np.logspace(np.log10(frequency[0]), np.log10(frequency[-1]), 200001)
+    value = two_pole(dense)
+    index = np.argmin(abs(abs(value) - 1))
+    return dense[index], 180 + np.degrees(np.angle(value[index]))
+
+
+@pytest.mark.parametrize("ratio", [0.5, 3.0])
+def test_loop_gain_recovers_a_two_pole_loop(ratio):
+    frequency = np.logspace(5, 10.5, 551)
+    true_loop = two_pole(frequency)
+    found = loop.loop_gain(20e3, *injections(true_loop, 20e3, ratio))
+    assert np.allclose(found, true_loop, rtol=1e-9)
+    crossing, phase_margin = loop.margin(frequency, found)
+    exact_crossing, exact_phase = exact_margin(frequency)
+    assert crossing == pytest.approx(exact_crossing, rel=0.01)
+    assert phase_margin == pytest.approx(exact_phase, abs=0.5)
+
+
+def test_loop_margin_sees_a_flipped_sign():
+    frequency = np.logspace(5, 10.5, 551)
+    crossing, phase_margin = loop.margin(frequency, -two_pole(frequency))
+    _, exact_phase = exact_margin(frequency)
+    assert abs(phase_margin - exact_phase) > 90
+
+
+def test_loop_fails_without_a_crossing_or_table(tmp_path):
+    frequency = np.logspace(5, 10.5, 551)
+    with pytest.raises(runlog.MeasureError):
+        loop.margin(frequency, two_pole(frequency, dc_gain=0.5))
+    assert loop.main(["--log", str(CASES / "garbled_table.log")]) == 1
+    assert loop.main(["--log", str(tmp_path / "absent.log")]) == 1

@@ -16,6 +16,7 @@ C {devices/opin.sym} -300 200 0 0 {name=p6 lab=if_n}
 C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=vctl}
 C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=range}
 C {devices/ipin.sym} -300 320 0 0 {name=p9 lab=fc}
+C {devices/ipin.sym} -300 340 0 0 {name=p13 lab=en}
 C {devices/ipin.sym} -300 360 0 0 {name=p10 lab=vbn_vga}
 C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=vbp_vga}
 C {devices/ipin.sym} -300 440 0 0 {name=p12 lab=vbg_vga}
@@ -46,7 +47,7 @@ C {devices/lab_pin.sym} 1460 0 0 0 {name=l12 sig_type=std_logic lab=fc}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l13 sig_type=std_logic lab=vbg_vga}
 C {devices/lab_pin.sym} 1500 0 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {fast charge, LVT for 1.62 V at -40 C, 16 um for 3.7 pF in 10 ns} 1420 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MF2 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MF2 L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l15 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l16 sig_type=std_logic lab=fc_b}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l17 sig_type=std_logic lab=vbg_vga}
@@ -58,7 +59,7 @@ C {devices/lab_pin.sym} 2100 0 0 0 {name=l20 sig_type=std_logic lab=fc}
 C {devices/lab_pin.sym} 2140 30 0 0 {name=l21 sig_type=std_logic lab=vbg_vga}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {matched to MF1} 2060 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 0 0 0 {name=MF4 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 0 0 0 {name=MF4 L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2460 30 0 0 {name=l23 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l24 sig_type=std_logic lab=fc_b}
 C {devices/lab_pin.sym} 2460 -30 0 0 {name=l25 sig_type=std_logic lab=vbg_vga}
@@ -289,7 +290,7 @@ C {devices/lab_pin.sym} 1460 2280 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {divider unit, vbc 7/8 and cm_ref 3/4 vdd} 1420 2350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 2280 0 0 {name=RR8 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 2250 0 0 {name=l163 sig_type=std_logic lab=div5}
-C {devices/lab_pin.sym} 1800 2310 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 2310 0 0 {name=l164 sig_type=std_logic lab=div_en}
 C {devices/lab_pin.sym} 1780 2280 0 0 {name=l165 sig_type=std_logic lab=vss}
 T {divider unit, vbc 7/8 and cm_ref 3/4 vdd} 1740 2350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 2280 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -355,3 +356,9 @@ C {devices/lab_pin.sym} 1140 3040 0 0 {name=l201 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 1180 3010 0 0 {name=l202 sig_type=std_logic lab=if_n}
 C {devices/lab_pin.sym} 1180 3040 0 0 {name=l203 sig_type=std_logic lab=vdd}
 T {reversed copy of MT1} 1100 3110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2450 0 0 {name=MDIV L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2420 0 0 {name=l204 sig_type=std_logic lab=div_en}
+C {devices/lab_pin.sym} 1780 2450 0 0 {name=l205 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1820 2480 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 2450 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {divider off in power-down, 8 uA saved; 0.3 mV drop} 1860 2440 0 0 0.2 0.2 {}

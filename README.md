@@ -1,0 +1,93 @@
+<!-- ====================================================================== -->
+<!-- README.md: algmix downconverter macro, overview and use                -->
+<!-- ====================================================================== -->
+
+# algmix
+
+algmix is a 2.4 GHz downconverter hard macro on SKY130 1.8 V devices for a
+duty-cycled wireless sensor node. A noise-canceling balun transconductor
+(common gate and common source on one input node) drives a double-balanced
+switching quad with bleeders, whose IF current feeds an R-r attenuator VGA
+with a range pin. An inverter-chain LO buffer squares the LO, a bias cell
+mirrors every current from a 20 uA reference with fast-charge switches, and a
+SystemVerilog sequencer releases the fast charge and raises ready after
+enable. It turns a single-ended 50 ohm input at 2.44 GHz into a differential
+140 MHz IF with the LO at 2.30 GHz, from 1.62 V to 1.98 V and -40 C to 105 C.
+
+```
+            L_in, off core, Q 8
+  rf_in ----+----mmm---- vss
+            |
+  +---------+--------- algmix_core -----------+     mixer_load        vga
+  |  CG ----------- node_a --+                 |     bleeders,         cascode pair, split tails,
+  |  CS ----------- node_b --+-- quad ---------+---- R_mix, MIM ---- R_fix || triode pMOS,
+  +------------------------------^-------------+                       common-mode loop -- if_p/if_n
+  lo_in_p/n, lo_hold, lo_state --> lo_buffer --> lo_p/n
+  iref --> bias (mirrors, replicas, RC filters, fast-charge and power-down switches)
+  clk, rst_n, en --> kit buffers, clock gate --> sequencer --> fc, ready
+```
+
+## Results
+
+The table below gives the specification's rows at the typical corner and at
+the worst of the five corners. Every figure is from the schematic in ngspice,
+made by `signoff sim signoff/algmix.toml BENCH --corner CORNER` (the bench is
+named in the first column). No layout is extracted yet, so no figure is from
+an extracted netlist, and the model is not built yet. The datasheet,
+doc/datasheet.rst, has every corner.
+
+| Row (bench) | Limit | tt | Worst corner |
+|---|---|---|---|
+| Conversion gain, high range, max (conversion) | >= 16 dB | 33.0 dB | 28.3 dB (ss_hot) |
+| Gain span, high range (conversion) | >= 12 dB | 21.7 dB | 18.5 dB (ss_hot) |
+| Input P1dB, low range, min gain (compression) | >= -16 dBm | -8.9 dBm | -9.2 dBm (ss_cold, ff_cold) |
+| DSB NF estimate, high range, max gain (noise) | <= 8 dB | 6.06 dB | 7.80 dB (ss_hot) |
+| S11, 2.40 to 2.4835 GHz (match) | <= -8 dB | -23.8 dB | -17.7 dB (ff_cold) |
+| Wake-up, enable to gain within 1 dB (wake) | <= 200 ns | 128.6 ns | 130.4 ns (ss_cold, ss_hot) |
+| Supply current with LO buffer (conversion) | <= 13 mA at tt | 11.6 mA | |
+| Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 33.1 dB | 28.3 dB (ss_hot) |
+| Ready after the gain has settled (wake) | >= 0 ns | 26.4 ns | 24.5 ns (ff_cold) |
+| Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot | | 1.07 uA (ff_hot) |
+
+The noise figure is an estimate from .noise with the quad held in each static
+LO state, referred through the commutation gain, because ngspice has no
+periodic noise analysis.
+
+## Use
+
+The project needs these tools on the machine: `signoff` (the sign-off
+command, installed and tested on this machine type), ngspice with XSPICE and
+d_cosim, xschem, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and Python 3
+with the packages in requirements.txt. `signoff` judges the project, and only
+its last line SIGNOFF PASS is signed off. While rows or parts stand in
+signoff/pending its verdict is SIGNOFF OPEN.
+
+Two commands do all the set-up on a fresh machine and run the work:
+
+```
+make main     # whole circuit at the typical corner, prints the results table
+bash .ci/run  # installs what it uses, then the test target: build, pytest, signoff run
+```
+
+`make test` is the test command that CI runs: it netlists the xschem cells,
+compiles the sequencer, runs the measurement tests and runs `signoff run` on
+every configuration in signoff/. `signoff sim signoff/algmix.toml BENCH
+--corner tt` runs one bench at one corner while designing.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells: algmix_core, mixer_load, vga, lo_buffer, bias |
+| spice/ | upper levels: algmix_analog (leaves, L_in, wire loads) and algmix (with sequencer and kit buffers) |
+| rtl/ | the sequencer in SystemVerilog |
+| benches/ | ngspice decks, one for each bench |
+| measure/ | measurements that a deck cannot make itself, with tests in tests/ |
+| signoff/ | configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes, plots and their generator |
+
+## Status
+
+The core layout and its extraction, the Verilog-A model, the sequencer's
+testbench and flow, and the planted faults are not built yet. signoff/pending
+lists them with every row that waits for them.
