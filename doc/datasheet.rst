@@ -70,7 +70,9 @@ ready         output     raised one clock after the fast-charge interval
 
 The iref pin sits at about 1.3 V at tt, because a follower drives the mirror
 gates from the reference diode. The source of the reference current must
-comply to 1.45 V (ss_cold).
+comply to 1.45 V at ss_cold. Both levels are from a development start-up
+deck on the schematic, which is not one of the project's benches, and no
+row holds them.
 
 4. Operating conditions
 -----------------------

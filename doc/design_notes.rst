@@ -139,26 +139,35 @@ corner named.
    while fc was high. The gates are now 8 and 16 um (16 and 32 um on the VGA
    gate line).
 
-4.3 Boost legs off density
+4.3 Fast-charge gates off at ss_cold
+   At ss_cold the second wake (en 1 ns before a clock edge, after 50 ns of
+   power-down) took 192.9 ns to settle and ready came 66 ns too early. The
+   standard-Vt fast-charge gates barely conducted at 0.9 V with a 1.62 V
+   gate drive at -40 C, so the CG, CS and VGA gate lines were 45 to 140 mV
+   short of their replicas when fc fell. The bias fast-charge gates and the
+   VGA's p-side gate switches are now LVT (pfet_01v8_lvt at L 0.35 um), and
+   the wake at ss_cold settles in 130.4 ns with ready 24.7 ns later.
+
+4.4 Boost legs off density
    Boost legs switched in parallel with the VGA gate and bleeder replicas
    while fc was high set their outputs 30 to 45 mV away from the plain
    replicas at ss_hot, because their series switches added source
    resistance. They were removed, and the two replicas run at 320 uA and
    140 uA all the time instead.
 
-4.4 Reference follower discharge
+4.5 Reference follower discharge
    The follower that drives the nMOS mirror gates was biased by 60 kohm,
    which discharges 3.6 pF of gates with a 216 ns time constant after the
    start-up overshoot. It is now 15 kohm.
 
-4.5 Power-down current
+4.6 Power-down current
    The first power-down run at ff_hot read 30.7 uA. The bench reference
    current was taken from the macro's supply node (20 uA), and the VGA's
    cascode divider drew about 8 uA with en low. The reference now has its
    own bench supply, and an nMOS switch on en opens the divider. The run
    now reads 1.07 uA.
 
-4.6 Sign of the reflection
+4.7 Sign of the reflection
    The first match run reported S11 of -1 dB. The deck formed 2 v - 1 from
    a 2 V source, which is the reflection plus one. It now forms v - 1.
 
