@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist main test pytest signoff plots clean
+.PHONY: all deps netlist main test pytest signoff plots crossings clean
 
 all: netlist
 
@@ -65,6 +65,21 @@ signoff: netlist
 	    signoff run $$config || exit 1; done
 
 test: netlist pytest signoff
+
+# ----------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------
+# Each block's shortest bench at the crossings of the operating range.
+# The rows are judged there too, and the table lands in build/crossings.
+
+CROSS_BENCHES := match noise conversion vga_compression cm_loop lo_loop lo_start
+CROSS_CORNERS := ss_cold_hv,ff_hot_lv,ss_low_rc,ff_high_rc
+JOBS          ?= 4
+
+crossings: netlist
+	signoff sim crossings/algmix.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
+	    --samples 0 --out build/crossings -j $(JOBS)
+	@cat build/crossings/spec/table.md
 
 # datasheet curves from the runs that main leaves
 plots: main

@@ -41,6 +41,16 @@ rload    if_p    if_n 2k
 cload    if_p    if_n 0.5p
 
 * ----------------------------------------------------------------------
+* LO state at the quad gates
+* ----------------------------------------------------------------------
+* u() marks each gate above vdd/2, and their product the time that both
+* sides of the quad conduct together.
+
+blohp    lohigh_p 0 v=u(v(xdut.lo_p)-{vdd/2})
+blohn    lohigh_n 0 v=u(v(xdut.lo_n)-{vdd/2})
+bloboth  loboth   0 v=u(v(xdut.lo_p)-{vdd/2})*u(v(xdut.lo_n)-{vdd/2})
+
+* ----------------------------------------------------------------------
 * Tone demodulation
 * ----------------------------------------------------------------------
 * 50 ns holds 7 IF periods and 122 RF periods exactly
@@ -52,6 +62,7 @@ brfq     rfq  0  v=v(rf_in)*sin(2*pi*2.44e9*time)
 
 .tran 2p 130n 0 4p
 .save v(if_p) v(if_n) v(rf_in) v(ifi) v(ifq) v(rfi) v(rfq) i(vsup) v(xdut.node_a) v(xdut.node_b)
+.save v(xdut.lo_p) v(xdut.lo_n) v(lohigh_p) v(lohigh_n) v(loboth)
 
 * maximum gain, 20 to 70 ns
 .meas tran if1_i   integ v(ifi) from=20n to=70n
@@ -68,6 +79,20 @@ brfq     rfq  0  v=v(rf_in)*sin(2*pi*2.44e9*time)
 .meas tran cg_max_db param='20*log10(sqrt(if1_i**2+if1_q**2)/sqrt(rf1_i**2+rf1_q**2))'
 .meas tran cg_min_db param='20*log10(sqrt(if2_i**2+if2_q**2)/sqrt(rf2_i**2+rf2_q**2))'
 .meas tran span_db   param='cg_max_db-cg_min_db'
+
+* LO crossing level, duty and overshoot, 40 to 70 ns (69 LO periods)
+.meas tran lo_vx1     find v(xdut.lo_p) when v(xdut.lo_p)=v(xdut.lo_n) rise=1 td=40n
+.meas tran lo_vx2     find v(xdut.lo_p) when v(xdut.lo_p)=v(xdut.lo_n) fall=1 td=40n
+.meas tran lo_cross_v param='max(lo_vx1,lo_vx2)'
+.meas tran lo_cross_frac param='lo_cross_v/vdd'
+.meas tran lo_dp      avg v(lohigh_p) from=40n to=70n
+.meas tran lo_dn      avg v(lohigh_n) from=40n to=70n
+.meas tran lo_duty_pct param='100*max(lo_dp,lo_dn)'
+.meas tran lo_both    avg v(loboth) from=40n to=70n
+.meas tran lo_overlap_pct param='100*lo_both'
+.meas tran lo_pmax    max v(xdut.lo_p) from=40n to=70n
+.meas tran lo_nmax    max v(xdut.lo_n) from=40n to=70n
+.meas tran lo_overshoot_mv param='1e3*(max(lo_pmax,lo_nmax)-vdd)'
 
 * supply current and node headroom at maximum gain
 .meas tran isup    avg i(vsup) from=20n to=70n
