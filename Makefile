@@ -5,12 +5,13 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := algmix_core mixer_load vga lo_buffer bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist main test pytest signoff plots clean
+.PHONY: all deps netlist layout layout-plot main test pytest signoff plots clean
 
 all: netlist
 
@@ -20,7 +21,7 @@ all: netlist
 # A new HOME has no .xschem, and parallel xschem runs then fail, so the
 # folder is made first and undo is kept in memory.
 
-netlist: $(NETLISTS) build/rtl/sequencer.vvp
+netlist: $(NETLISTS) build/lvs/algmix_core.spice layout build/rtl/sequencer.vvp
 
 build/netlist/%.spice: xschem/%.sch | build/netlist
 	@mkdir -p $(HOME)/.xschem
@@ -30,6 +31,33 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 
 build/netlist:
 	mkdir -p $@
+
+# The schematic that LVS reads: a real .subckt with PININFO and without
+# the simulation-only junction parameters. The simulation netlist above
+# stays as it is.
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1' \
+	    -o build/lvs --netlist_filename $*.spice $<
+	@test -s $@
+
+# ----------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------
+# Magic in batch runs the script, which draws every device with the
+# kit's generators and writes the GDS. It takes about a second, so it is
+# always remade (a planted fault patches the script in place).
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/algmix_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/algmix_core.tcl \
+	    < /dev/null > build/layout/algmix_core.log 2>&1 \
+	    || { cat build/layout/algmix_core.log; exit 1; }
+	@test -s build/layout/algmix_core.gds \
+	    || { cat build/layout/algmix_core.log; exit 1; }
+	@grep '^algmix_core:' build/layout/algmix_core.log
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
@@ -69,6 +97,13 @@ test: netlist pytest signoff
 # datasheet curves from the runs that main leaves
 plots: main
 	$(PYTHON) doc/plots.py
+
+# picture of the drawn core, doc/algmix_core_layout.png (not run by CI);
+# it needs the klayout module, which $(PYTHON_EXE) has on this machine
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/layout_plot.py
 
 clean:
 	rm -rf build

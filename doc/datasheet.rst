@@ -78,7 +78,9 @@ row holds them.
 -----------------------
 
 Every figure in this datasheet is from a schematic simulation in ngspice with
-the kit's models, at the five corners below. No layout is extracted yet.
+the kit's models, at the five corners below, made before the core was drawn.
+The benches now simulate the extracted core; README.md ("Drawn core") gives
+conversion gain, S11 and NF with the core extracted, at every corner.
 
 =========  =======  ======  ======  ==========
 Corner     Process  vdd     Temp    Passives
@@ -196,8 +198,10 @@ because the kit has no inductor model.
 9. Status
 ---------
 
-The core layout, its extraction, the model, the sequencer's own testbench and
-flow, and the planted faults are not built yet. They stand in
+The core is drawn (layout/algmix_core.tcl) and extracted, and
+signoff/algmix_core.toml signs it off alone with DRC, LVS, its own S11 row
+and a planted layout fault. The model, the sequencer's own testbench and
+flow, and the range and count faults are not built yet. They stand in
 signoff/pending, with every row that waits for them.
 
 10. References

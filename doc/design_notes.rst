@@ -7,7 +7,8 @@ algmix design notes
 
 Each entry is a failure met while the blocks were designed, with its cause
 and the fix now in the design. Figures are from schematic simulation at the
-corner named.
+corner named, except in section 6, which is about the drawn core and gives
+figures with the core extracted.
 
 1. Transconductor and quad
 --------------------------
@@ -200,3 +201,39 @@ corner named.
 5.5 No pi in parameters
    ngspice's .param expressions have no pi, so the upper level writes the
    number. B-sources do know pi.
+
+6. Core layout
+--------------
+
+6.1 First DRC run
+   The first GDS from layout/algmix_core.tcl had 10 kinds of DRC error. Tap
+   ring vias that ran the full length of the sides met the top and bottom
+   ones at the corners (ct.2 and m1 width); a via1 on a 0.23 um gate bar or
+   a 0.17 um ring side lacked the m1 enclosure (via.5a); a dummy's m2 plate
+   came 0.11 um from a ring via stack (m2.2). The ring side vias now cover
+   half the side, every via1 on a thin bar gets a 0.5 x 0.26 um m1 pad, and
+   the dummy plate stops at the gate contacts.
+
+6.2 NF at ss_hot with the first drawn core
+   With the first routed core the extracted DSB NF estimate at ss_hot was
+   8.04 dB, over the 8 dB row and 0.24 dB above the schematic (7.80 dB).
+   Removing the extracted wiring capacitors one group at a time showed the
+   cost in node_b (0.18 dB: 49 fF to vss, mostly the CS's own drain and
+   source strips side by side along 38 um) and in cs_gate (0.10 dB: 39 fF
+   to vss and 8 fF to node_b) and in the mix lines (0.05 dB, mostly the
+   quad's own drain to source coupling); node_a, rf_in and the LO lines
+   cost 0.01 dB or less each. The fixes: each diffusion strip carries m1 only on the half
+   towards its own m2 bar (drain to source coupling of the CS 33 to 17 fF);
+   the CS's and CG's drains reach node_b and node_a at the row ends next to
+   the quad only, so the node tracks span the quad and not the whole row;
+   node_b runs next to the row and away from the vss track; the m2 bars
+   keep 0.41 um from the gate bars; the tap rings carry no m1 along the
+   gate bars; and cs_gate runs on the lowest track over the CS. The NF at
+   ss_hot is now 7.95 dB, 0.15 dB above the schematic.
+
+6.3 MIM plates counted twice
+   Magic extracts the m4 to m3 area capacitance under each MIM's top plate
+   as wiring capacitance beside the MIM itself: 79 fF across each 30 x 30 um
+   MIM and 9 fF across CIN, 4.4% of each. It is left in, since signoff
+   judges that netlist. It makes CC and CBYP larger, which does no harm,
+   and puts 9 fF more on rf_in.

@@ -28,12 +28,11 @@ rin    lin_r   vss    {2*3.14159265*2.44e9*lin_h/lin_q}
 * ----------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------
+* Routes between blocks at the top level. The core's own nets (rf_in,
+* node_a, node_b) carry their extracted capacitance instead.
 
-cw_rf    rf_in   vss  40f
 cw_lop   lo_p    vss  25f
 cw_lon   lo_n    vss  25f
-cw_na    node_a  vss  15f
-cw_nb    node_b  vss  15f
 cw_mixp  mix_p   vss  20f
 cw_mixn  mix_n   vss  20f
 cw_ifp   if_p    vss  30f

@@ -30,11 +30,11 @@ enable. It turns a single-ended 50 ohm input at 2.44 GHz into a differential
 ## Results
 
 The table below gives the specification's rows at the typical corner and at
-the worst of the five corners. Every figure is from the schematic in ngspice,
-made by `signoff sim signoff/algmix.toml BENCH --corner CORNER` (the bench is
-named in the first column). No layout is extracted yet, so no figure is from
-an extracted netlist, and the model is not built yet. The datasheet,
-doc/datasheet.rst, has every corner.
+the worst of the five corners. Every figure in it is from the schematic in
+ngspice, made by `signoff sim signoff/algmix.toml BENCH --corner CORNER` (the
+bench is named in the first column) before the core was drawn; the model is
+not built yet. The datasheet, doc/datasheet.rst, has every corner. The next
+section gives the rows that the drawn core bears on, with the core extracted.
 
 | Row (bench) | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -52,6 +52,39 @@ doc/datasheet.rst, has every corner.
 The noise figure is an estimate from .noise with the quad held in each static
 LO state, referred through the commutation gain, because ngspice has no
 periodic noise analysis.
+
+## Drawn core
+
+layout/algmix_core.tcl draws algmix_core (CG, CS, the quad, the three MIMs
+and the gate resistor) with the kit's own Magic device generators, and `make
+layout` writes build/layout/algmix_core.gds. The core is 95.9 x 43.9 um. The
+quad is one row of eight units, D A B C C B A D with the right half
+mirrored, so both LO phases, both switch pairs and both outputs share one
+centroid, with a dummy at each end and one tap ring round the row.
+signoff/algmix_core.toml judges the core alone: zero DRC errors in KLayout
+and in Magic's full rules, an LVS match, and its own row, S11 of the
+extracted core with L_in, replica bias and mixer-like loads
+(benches/core_match.sp), at most -10 dB: -20.3 dB at tt, -22.0 dB at
+ss_hot and -15.4 dB at ff_cold. `make layout-plot` draws the picture below.
+
+![algmix_core layout](doc/algmix_core_layout.png)
+
+Every bench of signoff/algmix.toml now simulates the extracted core (wire
+capacitance, parasitics "c"), and the core's own nets carry no estimated
+wire loads. The rows that the core bears on, from `signoff sim
+signoff/algmix.toml BENCH --corner CORNER` with the core extracted and the
+other blocks as schematics (schematic figures from the table above in
+brackets):
+
+| Row (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Conversion gain, max, dB (conversion) | 33.04 (33.0) | 34.02 (34.1) | 27.95 (28.3) | 34.55 (34.2) | 34.03 (33.8) |
+| S11, dB (match) | -21.35 (-23.8) | -20.92 (-22.2) | -21.66 (-23.2) | -15.88 (-17.7) | -20.78 (-24.0) |
+| DSB NF estimate, dB (noise) | 6.11 (6.06) | 5.28 (5.19) | 7.95 (7.80) | 4.97 (4.95) | 6.55 (6.55) |
+
+The layout costs 0.15 dB of NF at ss_hot, which leaves 0.05 dB to the 8 dB
+row; doc/design_notes.rst (section 6) says where it goes. The other rows of
+the table above were not run again with the core extracted.
 
 ## Use
 
@@ -79,6 +112,7 @@ every configuration in signoff/. `signoff sim signoff/algmix.toml BENCH
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: algmix_core, mixer_load, vga, lo_buffer, bias |
+| layout/ | the Magic Tcl script that draws algmix_core |
 | spice/ | upper levels: algmix_analog (leaves, L_in, wire loads) and algmix (with sequencer and kit buffers) |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks, one for each bench |
@@ -88,6 +122,8 @@ every configuration in signoff/. `signoff sim signoff/algmix.toml BENCH
 
 ## Status
 
-The core layout and its extraction, the Verilog-A model, the sequencer's
-testbench and flow, and the planted faults are not built yet. signoff/pending
-lists them with every row that waits for them.
+The core is drawn and extracted, and its planted layout fault
+(tests/faults/quad_swap.patch, caught by LVS) is in signoff/algmix_core.toml.
+The Verilog-A model, the sequencer's testbench and flow, and the range and
+count faults are not built yet. signoff/pending lists them with every row
+that waits for them.
