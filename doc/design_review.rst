@@ -145,3 +145,71 @@ runs showed. Every figure is from the schematic.
      - The sum tone at the VGA input is 15 dB below the IF at tt (12.7 dB at
        ff_cold), where it was 4.4 dB below without the MIM. The MIM costs
        0.12 dB of IF gain.
+
+3. Reference input
+------------------
+
+The reference input was changed after the first cut (section 4.9 of the
+design notes), and the change was read against the specification before it
+was simulated, by hand calculation and single-device operating points only.
+The table below gives each failing case that the reading found, its
+severity, the fix now in the design, and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - If the platform gates its reference with en, the 20 uA must charge
+       about 2 pF of mirror gates and 2 pF of line from 0 V, and the
+       reference line settles 139 to 180 ns after en, later than the
+       earliest fast-charge release at 94 ns.
+     - major
+     - The reference must run whenever en can rise, and must have run for
+       a lead time before the first en after power-up. Both are stated in
+       the datasheet's port table.
+     - wake with the reference started together with en, and with it
+       started the lead time before en, at ss_hot (recorded runs)
+   * - 15
+     - With the platform's mirror on the macro's supply, the power-down
+       bench would read about 41 uA and hide the 20 uA that the platform
+       spends in power-down.
+     - major
+     - The bench keeps the reference on its own supply and prints the pin
+       current beside the macro's own power-down current.
+     - powerdown (idd_ua, iref_ua)
+   * - 16
+     - Closing the mirror drain switches kicks the reference line by 33 to
+       68 mV, and the line relaxes with its capacitance over MREF's
+       transconductance, so the wake still depends on the line's
+       capacitance (about 3 to 4 pF at most, set by the hot corners).
+     - major
+     - The supported line capacitance is given in the datasheet from a run
+       at that capacitance, and a bench prints the line's settling after
+       en against the earliest fast-charge release.
+     - ref_start (ref_settling, project row)
+   * - 17
+     - Without the follower, MREF's V_DS falls from about 1.3 V to
+       0.67 V, so every mirrored current rises by 4 to 7%.
+     - minor
+     - The mirror outputs are scaled back, and every bench is rerun at
+       every corner.
+     - every bench at every corner
+   * - 18
+     - About 280 um of switch gates on en_i would slow the kit buffer that
+       drives it to a 3 ns edge, so the wake bench's early en phase would
+       no longer be simulated.
+     - minor
+     - The switches are driven by a local inverter pair inside the bias
+       cell.
+     - wake
+   * - 19
+     - The datasheet's pin levels came from a deck that no row holds.
+     - minor
+     - The pin voltage is a printed figure of a bench.
+     - ref_start (iref_v)
