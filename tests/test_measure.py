@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from measure import compression, loop, noise, runlog, start, wake
+from measure import compression, loop, noise, noise_contrib, runlog, start, wake
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -316,3 +316,89 @@ def test_loop_fails_without_a_crossing_or_table(tmp_path):
         loop.margin(frequency, two_pole(frequency, dc_gain=0.5))
     assert loop.main(["--log", str(CASES / "garbled_table.log")]) == 1
     assert loop.main(["--log", str(tmp_path / "absent.log")]) == 1
+
+
+# ----------------------------------------------------------------------
+# Noise contributions
+# ----------------------------------------------------------------------
+
+CS = "onoise.m.xa.xcore.xmcs.msky130_fd_pr__nfet_01v8"
+CG = "onoise.m.xa.xcore.xmcg.msky130_fd_pr__nfet_01v8"
+LOAD = "onoise_r.xa.xload.xrlp.x0.rbody"
+PAIR = "onoise.m.xvga_c.xm1.msky130_fd_pr__nfet_01v8_lvt"
+CHAIN_LOAD = "onoise_r.xload_c.xrlp.x0.rbody"
+
+
+def raw_text(frequency, gain, devices):
+    """One-point ASCII raw file; each device gets two generators whose squares add to its own."""
+    values = {"frequency": frequency}
+    output = math.sqrt(sum(density ** 2 for density in devices.values()))
+    values["inoise_spectrum"] = output / gain
+    for name, density in devices.items():
+        values[name] = density
+        separator = "." if name.startswith("onoise.") else "_"
+        values[name + separator + "id"] = density * 0.8
+        values[name + separator + "rs"] = density * 0.6
+    values["onoise_spectrum"] = output
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(values)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(values)]
+    lines += ["Values:", f" 0\t{values['frequency']:.15e}"]
+    lines += [f"\t{value:.15e}" for name, value in values.items() if name != "frequency"]
+    return "\n".join(lines) + "\n"
+
+
+def contrib_runs(folder, static_parts, static_gain=10.0, transconductance=0.1):
+    """Raw files whose parts of F_static - 1 are known: static_parts per state, the VGA adds 0.5."""
+    root = math.sqrt(SOURCE)
+    mix_ohms = static_gain / transconductance
+    for state, (cs, cg, load) in zip(("high", "low"), static_parts):
+        devices = {CS: static_gain * root * math.sqrt(cs), CG: static_gain * root * math.sqrt(cg),
+                   LOAD: static_gain * root * math.sqrt(load)}
+        (folder / f"static_{state}.raw").write_text(raw_text(2.44e9, static_gain, devices))
+    pair_current = math.sqrt(0.5 * SOURCE * transconductance ** 2)
+    load_current = 3e-12
+    (folder / "chain_if.raw").write_text(
+        raw_text(140e6, 1000.0, {PAIR: 1000 * pair_current, CHAIN_LOAD: 1000 * load_current}))
+    (folder / "chain_mix.raw").write_text(raw_text(140e6, 100.0, {CHAIN_LOAD: 100 * load_current}))
+    (folder / "chain_rf.raw").write_text(raw_text(2.44e9, mix_ohms, {CHAIN_LOAD: mix_ohms * 1e-12}))
+
+
+def test_contributions_of_a_known_circuit(tmp_path, capsys):
+    contrib_runs(tmp_path, [(1.0, 0.25, 0.5)] * 2)
+    assert noise_contrib.main(["--dir", str(tmp_path)]) == 0
+    figures = runlog.measures(capsys.readouterr().out)
+    added = 2.25 / noise.DSB_WEIGHT
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + added), abs=1e-4)
+    assert figures["cs_pct"] == pytest.approx(100 / 2.25, rel=1e-4)
+    assert figures["cg_pct"] == pytest.approx(25 / 2.25, rel=1e-4)
+    # the chain's own copy of R_mix cancels, so r_mix is the static load alone
+    assert figures["r_mix_pct"] == pytest.approx(50 / 2.25, rel=1e-4)
+    assert figures["vga_pct"] == pytest.approx(50 / 2.25, rel=1e-4)
+    assert figures["other_pct"] == pytest.approx(0, abs=1e-9)
+    lost = 10 * math.log10((1 + added) / (1 + added - 1 / noise.DSB_WEIGHT))
+    assert figures["cs_db"] == pytest.approx(lost, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [((1.0, 0.25, 0.5), (2.0, 0.25, 0.5)), ((2.0, 0.25, 0.5), (1.0, 0.25, 0.5))])
+def test_contributions_follow_the_worse_state_in_either_order(tmp_path, capsys, order):
+    contrib_runs(tmp_path, order)
+    assert noise_contrib.main(["--dir", str(tmp_path)]) == 0
+    figures = runlog.measures(capsys.readouterr().out)
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + 3.25 / noise.DSB_WEIGHT), abs=1e-4)
+    assert figures["cs_pct"] == pytest.approx(200 / 3.25, rel=1e-4)
+
+
+def test_contributions_fail_on_a_missing_or_garbled_run(tmp_path):
+    contrib_runs(tmp_path, [(1.0, 0.25, 0.5)] * 2)
+    (tmp_path / "chain_mix.raw").unlink()
+    assert noise_contrib.main(["--dir", str(tmp_path)]) == 1
+    contrib_runs(tmp_path, [(1.0, 0.25, 0.5)] * 2)
+    lines = (tmp_path / "static_low.raw").read_text().splitlines()
+    lines[lines.index("Values:") + 2] = "\tnan-ish"
+    (tmp_path / "static_low.raw").write_text("\n".join(lines) + "\n")
+    assert noise_contrib.main(["--dir", str(tmp_path)]) == 1
+    contrib_runs(tmp_path, [(1.0, 0.25, 0.5)] * 2)
+    lines = (tmp_path / "static_high.raw").read_text().splitlines()
+    (tmp_path / "static_high.raw").write_text("\n".join(lines[:-3]) + "\n")
+    assert noise_contrib.main(["--dir", str(tmp_path)]) == 1
