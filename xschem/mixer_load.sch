@@ -36,21 +36,21 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l12 sig_type=std_logic lab=vbp_bleed}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l13 sig_type=std_logic lab=node_b}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l14 sig_type=std_logic lab=bleed_sb}
 T {bleeder} 560 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1200 0 0 0 {name=RLP L=3.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1200 0 0 0 {name=RLP L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l16 sig_type=std_logic lab=mix_p}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {R_mix, 260 ohm, 0.5 V at 1.9 mA} 1160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1500 0 0 0 {name=RLN L=3.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {R_mix, 300 ohm for NF, quad 0.12 V over V_dsat at ff_hot} 1160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1500 0 0 0 {name=RLN L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l19 sig_type=std_logic lab=mix_n}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {R_mix} 1460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CIFP model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CIFP model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l21 sig_type=std_logic lab=mix_n}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l22 sig_type=std_logic lab=mix_p}
 T {IF pole near 0.8 GHz, sum product 15 dB under the IF} 1160 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CIFN model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CIFN model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l23 sig_type=std_logic lab=mix_p}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l24 sig_type=std_logic lab=mix_n}
 T {mirrored plates keep both sides equal} 1460 350 0 0 0.2 0.2 {}

@@ -80,13 +80,13 @@ T {fc inverter} 460 350 0 0 0.2 0.2 {}
 T {----------------------------------------
 Cascode pair and range segment
 ----------------------------------------} 100 630 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 760 0 0 {name=M1 L=0.25 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 760 0 0 {name=M1 L=0.15 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 730 0 0 {name=l35 sig_type=std_logic lab=drain_p}
 C {devices/lab_pin.sym} 180 760 0 0 {name=l36 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 220 790 0 0 {name=l37 sig_type=std_logic lab=source_p}
 C {devices/lab_pin.sym} 220 760 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {pair, 26 mS at 2 mA, area for 1/f} 140 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 760 0 0 {name=M2 L=0.25 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {pair, L 0.15 for 30 mS at 1.8 mA, 1/f far under thermal at 140 MHz} 140 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 760 0 0 {name=M2 L=0.15 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 730 0 0 {name=l39 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 500 760 0 0 {name=l40 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 540 790 0 0 {name=l41 sig_type=std_logic lab=source_n}
