@@ -26,11 +26,14 @@ RUNS = {
     "chain_rf":    2.44e9,
 }
 
-# first match wins; paths are the instance paths below each bench copy
+# First match wins; paths are the instance paths below each bench copy.
+# The extracted core's devices are renumbered, so they fall to core as a
+# whole; the schematic (signoff sim --schematic) splits CG, CS and quad.
 BLOCKS = (
     ("cg",        r"xcore\.xmcg\b"),
     ("cs",        r"xcore\.(xmcs|xrg|xcc)\b"),
     ("quad",      r"xcore\.xmq\d\b"),
+    ("core",      r"xcore\."),
     ("l_in",      r"^x[ab]\.(rin|lin)$"),
     ("bleeders",  r"xload\w*\.(xmba|xmbb|xrdega|xrdegb)\b"),
     ("r_mix",     r"xload\w*\.(xrlp|xrln)\b"),

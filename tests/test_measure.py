@@ -402,3 +402,14 @@ def test_contributions_fail_on_a_missing_or_garbled_run(tmp_path):
     lines = (tmp_path / "static_high.raw").read_text().splitlines()
     (tmp_path / "static_high.raw").write_text("\n".join(lines[:-3]) + "\n")
     assert noise_contrib.main(["--dir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("path, block", [
+    ("xa.xcore.xmcs", "cs"),
+    ("xa.xcore.xmq3", "quad"),
+    ("xa.xcore.x17", "core"),
+    ("xa.xload.xrlp", "r_mix"),
+    ("xa.xmystery", "other"),
+])
+def test_blocks_of_schematic_and_extracted_paths(path, block):
+    assert noise_contrib.block_of(path) == block
