@@ -6,6 +6,8 @@ algmix VGA common-mode loop step response
 * at 20 ns, and the common mode must recover without ringing. A second
 * order loop with 45 degrees of margin overshoots by about 23%.
 
+.include platform_iref.spice
+
 .param vdd=1.8
 
 vsup     vdd     0  {vdd}
@@ -13,7 +15,7 @@ vctl     vctl    0  {vdd}
 vrange   range   0  {vdd}
 vfc      fc      0  0
 ven      en      0  {vdd}
-iref     vdd     iref 20u
+xref     iref    platform_iref
 
 xbias    vdd 0 iref en fc vb_cg vb_cs vbp_bleed vbn vbp vbg bias
 cgcg     vb_cg   0  1p

@@ -4,6 +4,7 @@ algmix input 1 dB compression, low range, minimum gain
 * ======================================================================
 
 .include ../spice/algmix_analog.spice
+.include platform_iref.spice
 
 .param vdd=1.8
 
@@ -29,7 +30,7 @@ vlop     lop_src 0  sin(0 0.4 2.30g)
 vlon     lon_src 0  sin(0 -0.4 2.30g)
 rlop     lop_src lo_in_p 50
 rlon     lon_src lo_in_n 50
-iref     vdd     iref 20u
+xref     iref    platform_iref
 vctl     vctl    0  0
 ven      en      0  {vdd}
 vfc      fc      0  0

@@ -4,6 +4,7 @@ algmix conversion gain, span, supply current and node headroom
 * ======================================================================
 
 .include ../spice/algmix_analog.spice
+.include platform_iref.spice
 
 .param vdd=1.8
 .param prf_dbm=-40
@@ -24,8 +25,7 @@ vlon     lon_src 0  sin(0 -0.4 2.30g)
 rlop     lop_src lo_in_p 50
 rlon     lon_src lo_in_n 50
 * the reference has its own supply, so idd is the macro's alone
-vrefsup  ref_sup 0  {vdd}
-iref     ref_sup iref 20u
+xref     iref    platform_iref
 vctl     ctl_src 0  pwl(0 {vdd} 70n {vdd} 71n 0)
 rctl     ctl_src vctl 1k
 ven      en      0  {vdd}

@@ -4,6 +4,7 @@ algmix input match, quad held static
 * ======================================================================
 
 .include ../spice/algmix_analog.spice
+.include platform_iref.spice
 
 .param vdd=1.8
 
@@ -16,8 +17,8 @@ algmix input match, quad held static
 * so S11 = v(rf_dc) - 1 at the source side of the off-chip DC block.
 
 vsup     vdd     0  {vdd}
-iref1    vdd     iref1 20u
-iref2    vdd     iref2 20u
+xref1    iref1   platform_iref
+xref2    iref2   platform_iref
 ven      en      0  {vdd}
 vfc      fc      0  0
 vhold    lo_hold 0  {vdd}

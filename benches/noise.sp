@@ -10,6 +10,7 @@ algmix DSB noise figure estimate, quad held static
 * combines the five runs as F_DSB = 1 + (F_static - 1) / (8 / pi^2).
 
 .include ../spice/algmix_analog.spice
+.include platform_iref.spice
 
 .param vdd=1.8
 
@@ -30,7 +31,7 @@ vlon     lo_in_n 0  0
 * The source resistors are noiseless, so inoise holds every other
 * source and F = 1 + inoise^2 / (4 k 290 K 50 ohm).
 
-iref_a   vdd     iref_a 20u
+xref_a   iref_a  platform_iref
 vrf_a    rf_src_a 0 dc 0 ac 1
 rrf_a    rf_src_a rf_dc_a 50 noisy=0
 cdc_a    rf_dc_a  rf_in_a 100p
@@ -38,7 +39,7 @@ xa vdd 0 rf_in_a lo_in_p lo_in_n lo_hold high vctl range iref_a en fc if_p_a if_
 rload_a  if_p_a  if_n_a 2k
 cload_a  if_p_a  if_n_a 0.5p
 
-iref_b   vdd     iref_b 20u
+xref_b   iref_b  platform_iref
 vrf_b    rf_src_b 0 dc 0 ac 1
 rrf_b    rf_src_b rf_dc_b 50 noisy=0
 cdc_b    rf_dc_b  rf_in_b 100p
@@ -52,7 +53,7 @@ cload_b  if_p_b  if_n_b 0.5p
 * The bleeders return to a bench source in place of the quad, so their
 * noise, already in the RF terms, stays out of this copy's output.
 
-iref_c   vdd     iref_c 20u
+xref_c   iref_c  platform_iref
 xbias_c  vdd 0 iref_c en fc vb_cg_c vb_cs_c vbp_bleed_c vbn_vga_c vbp_vga_c vbg_vga_c bias
 vnode_c  node_c  0  0.7
 xload_c  vdd 0 vbp_bleed_c node_c node_c mix_p_c mix_n_c mixer_load

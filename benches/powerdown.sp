@@ -4,6 +4,7 @@ algmix power-down current with LO and clock running
 * ======================================================================
 
 .include ../spice/algmix.spice
+.include platform_iref.spice
 
 .param vdd=1.8
 
@@ -19,8 +20,7 @@ vlop     lop_src 0  sin(0 0.4 2.30g)
 vlon     lon_src 0  sin(0 -0.4 2.30g)
 rlop     lop_src lo_in_p 50
 rlon     lon_src lo_in_n 50
-vrefsup  ref_sup 0  {vdd}
-iref     ref_sup iref 20u
+xref     iref    platform_iref
 vctl     vctl    0  {vdd}
 vrange   range   0  {vdd}
 vhold    lo_hold 0  0
@@ -35,13 +35,15 @@ cready   ready   0  20f
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
-* The reference current comes from its own bench supply, so vsup
-* carries only the macro's own current. Averaged over two clock periods
-* after the first edges.
+* The platform reference has its own supply, so vsup carries only the
+* macro's current, and iref_ua is the pin current that the macro returns
+* to vss. Both are averaged over two clock periods after the first edges.
 
 .tran 10p 100n 0 10p
-.save i(vsup)
-.meas tran isup   avg i(vsup) from=37.5n to=100n
-.meas tran idd_ua param='-isup*1e6'
+.save i(vsup) i(v.xref.vpin)
+.meas tran isup    avg i(vsup) from=37.5n to=100n
+.meas tran idd_ua  param='-isup*1e6'
+.meas tran ipin    avg i(v.xref.vpin) from=37.5n to=100n
+.meas tran iref_ua param='ipin*1e6'
 
 .end

@@ -4,8 +4,10 @@ algmix VGA input compression through the mixer load
 * ======================================================================
 * The switching quad is replaced by an ideal differential Norton current
 * at mix_p/mix_n, as testbench stimulus. The bias cell feeds the VGA from
-* the bench reference. The mixer_load bleeders are parked at vdd because
+* the platform reference. The mixer_load bleeders are parked at vdd because
 * no quad sinks their current here.
+
+.include platform_iref.spice
 
 .param idc=1.9m fif=140e6 fsum=4.74e9 tif={1/fif}
 .param a1=0.1m a2=0.6m a3=1.0m a4=1.4m a5=1.8m a6=2.2m
@@ -24,7 +26,7 @@ Vfc    fc    0 0
 * ----------------------------------------------------------------------
 * The CG and CS bias lines carry their core's bypass load.
 
-Iref   vdd     iref 20u
+Xref   iref    platform_iref
 Ven    en      0    {vdd}
 Xbias  vdd 0 iref en fc vb_cg vb_cs vbp_bleed vbn vbp vbg bias
 Cgcg   vb_cg   0    1p

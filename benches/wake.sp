@@ -4,9 +4,12 @@ algmix wake-up with its sequencer, two enable phases
 * ======================================================================
 
 .include ../spice/algmix.spice
+.include platform_iref.spice
 
 .param vdd=1.8
 .param vrf_pk={2*sqrt(2*50*1e-3*10**(-40/10))}
+.param ref_cline=2p
+.param ref_ton=0
 
 * ----------------------------------------------------------------------
 * Timeline
@@ -30,7 +33,7 @@ vlop     lop_src 0  sin(0 0.4 2.30g)
 vlon     lon_src 0  sin(0 -0.4 2.30g)
 rlop     lop_src lo_in_p 50
 rlon     lon_src lo_in_n 50
-iref     vdd     iref 20u
+xref     iref    platform_iref cline={ref_cline} ton={ref_ton}
 vctl     vctl    0  {vdd}
 vrange   range   0  {vdd}
 vhold    lo_hold 0  0

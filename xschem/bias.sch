@@ -46,39 +46,16 @@ T {minimum inverter} 60 230 0 0 0.2 0.2 {}
 T {reference diode and pMOS master} 400 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MREF L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l17 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l18 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l18 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {2.5 uA per 2 um finger, L 1 for match and r_o} 460 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MHLP L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 570 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l22 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l23 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 420 600 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {follower drives 3 pF of mirror gates, wide for a low iref level} 460 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 740 0 0 {name=RHLP L=10.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 710 0 0 {name=l25 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 740 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {about 15 kohm, discharges 3.6 pF of gates in 54 ns} 430 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 880 0 0 {name=MHLPPD L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 850 0 0 {name=l28 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 380 880 0 0 {name=l29 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 420 910 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 880 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {mirror gates to vss in power-down} 460 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=MREFPD L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 10 0 0 {name=l32 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 380 40 0 0 {name=l33 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 420 70 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 40 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {returns iref to vss in power-down} 460 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MPM L=1 W=128 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 150 0 0 {name=l36 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 380 180 0 0 {name=l37 sig_type=std_logic lab=nref}
+T {diode on the pin, 2.5 uA per 2 um finger, L 1 for match} 460 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MPM L=1 W=120.4 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l36 sig_type=std_logic lab=pm_d}
+C {devices/lab_pin.sym} 380 180 0 0 {name=l37 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {160 uA, charges the pMOS gates within 20 ns} 460 170 0 0 0.2 0.2 {}
+T {150 uA charges the pMOS gates, 1/1.06 for MREF at one V_GS} 460 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPREF L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 320 0 0 {name=l41 sig_type=std_logic lab=vrefp}
@@ -91,6 +68,36 @@ C {devices/lab_pin.sym} 380 460 0 0 {name=l45 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 420 490 0 0 {name=l46 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 420 460 0 0 {name=l47 sig_type=std_logic lab=vdd}
 T {pMOS mirrors off in power-down} 460 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 380 0 0 {name=MSWDP L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 380 0 0 {name=l302 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 20 410 0 0 {name=l303 sig_type=std_logic lab=en_sw}
+C {devices/lab_pin.sym} 20 380 0 0 {name=l304 sig_type=std_logic lab=vdd}
+T {HVT, parked off in power-down, drives 0.5 pF} 60 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MSWDN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l305 sig_type=std_logic lab=en_sw}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l306 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 20 510 0 0 {name=l307 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {turns the switches off within 1 ns} 60 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=MSWPM L=0.15 W=105 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 10 0 0 {name=l309 sig_type=std_logic lab=vrefp}
+C {devices/lab_pin.sym} 380 40 0 0 {name=l310 sig_type=std_logic lab=en_sw}
+C {devices/lab_pin.sym} 420 70 0 0 {name=l311 sig_type=std_logic lab=pm_d}
+C {devices/lab_pin.sym} 420 40 0 0 {name=l312 sig_type=std_logic lab=vss}
+T {opens the master leg in power-down, 5 mV at ss_hot} 460 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 420 0 0 {name=MSWBL L=0.15 W=90 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 390 0 0 {name=l313 sig_type=std_logic lab=bl_d}
+C {devices/lab_pin.sym} 1980 420 0 0 {name=l314 sig_type=std_logic lab=en_sw}
+C {devices/lab_pin.sym} 2020 450 0 0 {name=l315 sig_type=std_logic lab=nbl_d}
+C {devices/lab_pin.sym} 2020 420 0 0 {name=l316 sig_type=std_logic lab=vss}
+T {opens the replica leg in power-down, 5 mV at ss_hot} 2060 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 40 0 0 {name=MSWVP L=0.15 W=90 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 10 0 0 {name=l317 sig_type=std_logic lab=vp_g}
+C {devices/lab_pin.sym} 3980 40 0 0 {name=l318 sig_type=std_logic lab=en_sw}
+C {devices/lab_pin.sym} 4020 70 0 0 {name=l319 sig_type=std_logic lab=nvp_d}
+C {devices/lab_pin.sym} 4020 40 0 0 {name=l320 sig_type=std_logic lab=vss}
+T {opens the replica leg in power-down, 5 mV at ss_hot} 4060 30 0 0 0.2 0.2 {}
 T {pMOS mirror outputs, 10 uA per finger} 800 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MPCG L=0.5 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l48 sig_type=std_logic lab=vdd}
@@ -124,12 +131,12 @@ C {devices/lab_pin.sym} 1620 -70 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -100 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {CS W/20 at 120 uA for 2.2 mA with the CS V_DS} 1660 -110 0 0 0.2 0.2 {}
 T {bleeder replica, half a bleeder} 2000 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=MNBL L=1 W=120 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -130 0 0 {name=l67 sig_type=std_logic lab=bl_d}
-C {devices/lab_pin.sym} 1980 -100 0 0 {name=l68 sig_type=std_logic lab=nref}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=MNBL L=1 W=113.4 nf=57 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -130 0 0 {name=l67 sig_type=std_logic lab=nbl_d}
+C {devices/lab_pin.sym} 1980 -100 0 0 {name=l68 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2020 -70 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -100 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {150 uA, low V_dsat for 0.18 V at ss_cold} 2060 -110 0 0 0.2 0.2 {}
+T {141 uA, low V_dsat for 0.18 V at ss_cold, 1/1.06 as MPM} 2060 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 40 0 0 {name=MRBL L=0.35 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 10 0 0 {name=l71 sig_type=std_logic lab=bl_s}
 C {devices/lab_pin.sym} 1980 40 0 0 {name=l72 sig_type=std_logic lab=bl_d}
@@ -257,12 +264,12 @@ C {devices/lab_pin.sym} 3580 180 0 0 {name=l149 sig_type=std_logic lab=tl_g}
 C {devices/lab_pin.sym} 3620 210 0 0 {name=l150 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 180 0 0 {name=l151 sig_type=std_logic lab=vss}
 T {four tail fingers at 50 uA each} 3660 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -100 0 0 {name=MNVP L=1 W=105.6 nf=53 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -130 0 0 {name=l152 sig_type=std_logic lab=vp_g}
-C {devices/lab_pin.sym} 3980 -100 0 0 {name=l153 sig_type=std_logic lab=nref}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -100 0 0 {name=MNVP L=1 W=99.4 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -130 0 0 {name=l152 sig_type=std_logic lab=nvp_d}
+C {devices/lab_pin.sym} 3980 -100 0 0 {name=l153 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 4020 -70 0 0 {name=l154 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4020 -100 0 0 {name=l155 sig_type=std_logic lab=vss}
-T {132 uA, 16.5 uA for each replica finger} 4060 -110 0 0 0.2 0.2 {}
+T {124 uA, 15.5 uA for each replica finger, 1/1.06 as MPM} 4060 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3600 1400 0 0 {name=RRVPD1 L=27.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 1370 0 0 {name=l156 sig_type=std_logic lab=vp_d}
 C {devices/lab_pin.sym} 3600 1430 0 0 {name=l157 sig_type=std_logic lab=vp_g}
