@@ -46,6 +46,27 @@ figures with the core extracted.
    node_a and node_b at 0.49 V or more over the LO cycle (tt) for a gate load
    of 38 fF per phase.
 
+1.7 Transconductor noise floor
+   The noise contribution bench (noise_contrib, schematic) gave the CS
+   54% of the added noise at ss_hot. With equal loads and the CG noise
+   cancelled, CS and CG together add about gamma to the noise factor for
+   any CS width or current, and gamma is about 1.7 at 105 C. No CS size
+   lowers it, so the loads and the VGA were made quieter instead.
+
+1.8 Quad headroom sets R_mix
+   R_mix of 416 ohm took the NF estimate at ss_hot from 7.80 to 7.18 dB,
+   but the quad's V_DS is its V_GS less I R_mix, which does not follow
+   vdd. At ff_hot, with the largest quad current and resistors 15% high,
+   the quad kept 0.18 V against a V_dsat of 0.26 V, and the gain there
+   fell 2.3 dB below its trend. R_mix is now 300 ohm (0.12 V above V_dsat
+   at ff_hot), and the IF MIM is 7.9 um square to keep its pole.
+
+1.9 CS gate network
+   RG acts as a shunt noise source at the input through CC. A 3.2 pF CC
+   with RG lowered to 1.96 kohm for the same settling gained only
+   0.06 dB, and a larger CC breaks the 10 ns gate time constant, so the
+   gate network is unchanged.
+
 2. IF VGA
 ---------
 
@@ -88,6 +109,13 @@ figures with the core extracted.
 2.8 Loop capacitor too large
    A 2 pF loop capacitor left the output common mode 74 mV off when fc fell
    at 100 ns. 0.5 pF fixes it.
+
+2.9 Pair length and noise
+   At L 0.25 um the VGA pair gave 14% of the added noise at ss_hot. At
+   L 0.15 um it reaches 30 mS at 1.8 mA with a 1/f share at 140 MHz of
+   0.03% of its thermal noise, and the NF estimate falls 0.10 dB at
+   ss_hot. v1db falls from 0.63 to 0.59 V there. Wider pairs at L 0.25 um
+   were noisier.
 
 3. LO buffer
 ------------
@@ -172,6 +200,24 @@ figures with the core extracted.
    The first match run reported S11 of -1 dB. The deck formed 2 v - 1 from
    a 2 V source, which is the reflection plus one. It now forms v - 1.
 
+4.8 Reference pin out of compliance, wake tied to the line
+   With the follower stacked on the reference diode the iref pin sat at
+   1.32 V at tt and 1.44 V at ss_cold, so a kit pMOS mirror (W 8 L 1) on
+   a 1.62 V supply delivered 86.8% of 20 uA at ss_cold. The pin was also
+   shorted to vss in power-down, so each wake recharged the line from
+   20 uA: with 1 pF of line the second wake at tt settled after ready,
+   and with 2 pF the IF never appeared. MREF is now a plain diode on the
+   pin (one V_GS), the follower and both power-down shorts are gone, and
+   series nMOS switches in the drains of the three mirrors open them in
+   power-down, driven by a local inverter so that en_i keeps its edge.
+   The pin and the reference line stay biased through power-down by the
+   platform's own current, so a wake no longer recharges them.
+
+4.9 Mirror currents after the follower was removed
+   With the pin at one V_GS, MREF's V_DS fell from about 1.3 V to 0.67 V
+   and every mirrored current rose by 4 to 7% through output
+   conductance. MPM, MNBL and MNVP are scaled by 1/1.062.
+
 5. Bench traps
 --------------
 
@@ -201,6 +247,39 @@ figures with the core extracted.
 5.5 No pi in parameters
    ngspice's .param expressions have no pi, so the upper level writes the
    number. B-sources do know pi.
+
+5.6 Noise vector names
+   A .print table cuts vector names to 15 characters, and ngspice writes
+   each device's noise only when the .noise line carries its summary
+   count. noise_contrib therefore runs its analyses from a control block,
+   each followed by a write of an ASCII raw file, with no dot analysis,
+   so that nothing runs twice.
+
+5.7 Noise figure aim of 7.0 dB
+   The aim for the extracted core was an NF estimate of at most 7.0 dB at
+   every corner on the schematic, 1 dB inside the row. Each attempt below
+   was run at ss_hot on the schematic, and none of those inside the
+   architecture reached the aim with the quad saturated at ff_hot.
+
+   ===========================================  ========  ==============
+   Attempt                                      ss_hot    Result
+   ===========================================  ========  ==============
+   R_mix x1.4                                   7.33 dB   not kept
+   R_mix x1.6, range resistor x1.6              7.18 dB   quad in triode
+                                                          at ff_hot
+   R_mix x1.8, CC 40 um, RG 1.96 kohm, VGA      6.96 dB   quad in triode
+   pair L 0.15                                            at ff_hot
+   R_mix x1.3, CC 40 um, RG 1.96 kohm, VGA      7.28 dB   0.04 V over
+   pair L 0.15                                            V_dsat at ff_hot
+   R_mix x1.15, VGA pair L 0.15 (kept)          7.49 dB   every row met
+   ===========================================  ========  ==============
+
+   Going further needs an architectural change: AC-coupled quad gates
+   with a DC level from a replica that holds node_a and node_b near 0.5 V
+   at every corner (R_mix near 450 ohm, 7.05 dB from resistor and
+   capacitor values alone), and a fast-charge bypass across RG so that CC
+   can grow (a bound of -0.29 dB). Together they are estimated at 6.78 dB
+   at ss_hot. Neither is built.
 
 6. Core layout
 --------------
@@ -237,3 +316,11 @@ figures with the core extracted.
    MIM and 9 fF across CIN, 4.4% of each. It is left in, since signoff
    judges that netlist. It makes CC and CBYP larger, which does no harm,
    and puts 9 fF more on rf_in.
+
+6.4 Schematic fault hidden by the extracted core
+   Once the core's layout key was set, the planted CS drain slip, a patch
+   to the schematic alone, no longer reached the simulated netlist, and
+   the noise bench read 6.11 dB at tt with the fault in place. The patch
+   now makes the slip in the schematic and in the layout script alike, as
+   a designer who drew the wrong schematic would, so LVS still matches and
+   the extracted core reads 36.3 dB at tt.

@@ -149,7 +149,7 @@ runs showed. Every figure is from the schematic.
 3. Reference input
 ------------------
 
-The reference input was changed after the first cut (section 4.9 of the
+The reference input was changed after the first cut (section 4.8 of the
 design notes), and the change was read against the specification before it
 was simulated, by hand calculation and single-device operating points only.
 The table below gives each failing case that the reading found, its
@@ -213,3 +213,41 @@ severity, the fix now in the design, and the bench or run that covers it.
      - minor
      - The pin voltage is a printed figure of a bench.
      - ref_start (iref_v)
+
+4. Repairs of the first cut
+---------------------------
+
+The review of the first cut raised the three cases below. The table gives
+the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 20
+     - The NF estimate at ss_hot was 7.80 dB, 0.2 dB inside the 8 dB row,
+       before layout capacitance.
+     - Noise contributions by block from .noise. R_mix raised to 300 ohm
+       and the VGA pair shortened to L 0.15 um. The 7.0 dB aim is not
+       reached inside the architecture (design notes 5.7).
+     - noise_contrib (schematic, tt and ss_hot), noise at every corner
+       with the core extracted, nf_dsb_mismatch (8 samples at ss_hot)
+   * - 21
+     - The reference pin sat at two V_GS, and every wake recharged it, so
+       a real pMOS source with line capacitance broke the wake.
+     - One V_GS on the pin, drain switches for power-down, reference
+       kept running (section 3).
+     - every bench fed from the platform's mirror with 2 pF, ref_start
+       (ref_settling, ref_settling_5p), wake, powerdown
+   * - 22
+     - At ss_cold the quad gates crossed at 0.98 vdd with a 69% duty, and
+       the gates overshoot vdd by 90 to 140 mV.
+     - No change. Crossing, duty, overlap and overshoot are printed at
+       every corner, and the datasheet gives why the spread is
+       acceptable.
+     - conversion (lo_cross_frac, lo_duty_pct, lo_overlap_pct,
+       lo_overshoot_mv)
