@@ -187,7 +187,8 @@ figures with the core extracted.
 4.5 Reference follower discharge
    The follower that drives the nMOS mirror gates was biased by 60 kohm,
    which discharges 3.6 pF of gates with a 216 ns time constant after the
-   start-up overshoot. It is now 15 kohm.
+   start-up overshoot. It was set to 15 kohm, and the follower was later
+   removed altogether (4.8).
 
 4.6 Power-down current
    The first power-down run at ff_hot read 30.7 uA. The bench reference

@@ -30,28 +30,30 @@ enable. It turns a single-ended 50 ohm input at 2.44 GHz into a differential
 ## Results
 
 The table below gives the specification's rows at the typical corner and at
-the worst of the five corners. Every figure in it is from the schematic in
-ngspice, made by `signoff sim signoff/algmix.toml BENCH --corner CORNER` (the
-bench is named in the first column) before the core was drawn; the model is
-not built yet. The datasheet, doc/datasheet.rst, has every corner. The next
-section gives the rows that the drawn core bears on, with the core extracted.
+the worst of the five corners, from `signoff run signoff/algmix.toml`, the
+run that CI makes. Every figure is from ngspice with algmix_core extracted
+from its layout (wire capacitance) and the other blocks as schematics. The
+model is not built yet, so no figure comes from it. The datasheet,
+doc/datasheet.rst, has every corner.
 
 | Row (bench) | Limit | tt | Worst corner |
 |---|---|---|---|
-| Conversion gain, high range, max (conversion) | >= 16 dB | 33.0 dB | 28.3 dB (ss_hot) |
-| Gain span, high range (conversion) | >= 12 dB | 21.7 dB | 18.5 dB (ss_hot) |
-| Input P1dB, low range, min gain (compression) | >= -16 dBm | -8.9 dBm | -9.2 dBm (ss_cold, ff_cold) |
-| DSB NF estimate, high range, max gain (noise) | <= 8 dB | 6.06 dB | 7.80 dB (ss_hot) |
-| S11, 2.40 to 2.4835 GHz (match) | <= -8 dB | -23.8 dB | -17.7 dB (ff_cold) |
-| Wake-up, enable to gain within 1 dB (wake) | <= 200 ns | 128.6 ns | 130.4 ns (ss_cold, ss_hot) |
-| Supply current with LO buffer (conversion) | <= 13 mA at tt | 11.6 mA | |
-| Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 33.1 dB | 28.3 dB (ss_hot) |
-| Ready after the gain has settled (wake) | >= 0 ns | 26.4 ns | 24.5 ns (ff_cold) |
-| Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot | | 1.07 uA (ff_hot) |
+| Conversion gain, high range, max (conversion) | >= 16 dB | 35.2 dB | 30.1 dB (ss_hot) |
+| Gain span, high range (conversion) | >= 12 dB | 21.5 dB | 18.4 dB (ss_hot) |
+| Input P1dB, low range, min gain (compression) | >= -16 dBm | -9.8 dBm | -10.7 dBm (ss_cold, ff_cold) |
+| DSB NF estimate, high range, max gain (noise) | <= 8 dB | 5.90 dB | 7.65 dB (ss_hot) |
+| S11, 2.40 to 2.4835 GHz (match) | <= -8 dB | -21.4 dB | -15.8 dB (ff_cold) |
+| Wake-up, enable to gain within 1 dB (wake) | <= 200 ns | 128.6 ns | @@WW@@ |
+| Supply current with LO buffer (conversion) | <= 13 mA at tt | 11.8 mA | |
+| Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 35.3 dB | @@GW@@ |
+| Ready after the gain has settled (wake) | >= 0 ns | 26.4 ns | @@RW@@ |
+| Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot | | 1.12 uA (ff_hot) |
 
 The noise figure is an estimate from .noise with the quad held in each static
 LO state, referred through the commutation gain, because ngspice has no
-periodic noise analysis.
+periodic noise analysis. Mismatch rows (eight fixed-seed samples of gain and
+NF at ss_hot and of P1dB at ff_cold) and the crossings of the operating
+range are in the datasheet.
 
 ## Drawn core
 
@@ -62,35 +64,18 @@ quad is one row of eight units, D A B C C B A D with the right half
 mirrored, so both LO phases, both switch pairs and both outputs share one
 centroid, with a dummy at each end and one tap ring round the row.
 signoff/algmix_core.toml judges the core alone: zero DRC errors in KLayout
-and in Magic's full rules, an LVS match, and its own row, S11 of the
-extracted core with L_in, replica bias and mixer-like loads
-(benches/core_match.sp), at most -10 dB: -20.3 dB at tt, -22.0 dB at
-ss_hot and -15.4 dB at ff_cold. `make layout-plot` draws the picture below.
+and in Magic's full rules, an LVS match, and its own row (S11 of the
+extracted core with L_in, replica bias and mixer-like loads, at most
+-10 dB, -15.4 dB worst at ff_cold). `make layout-plot` draws the picture
+below.
 
 ![algmix_core layout](doc/algmix_core_layout.png)
-
-Every bench of signoff/algmix.toml now simulates the extracted core (wire
-capacitance, parasitics "c"), and the core's own nets carry no estimated
-wire loads. The rows that the core bears on, from `signoff sim
-signoff/algmix.toml BENCH --corner CORNER` with the core extracted and the
-other blocks as schematics (schematic figures from the table above in
-brackets):
-
-| Row (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Conversion gain, max, dB (conversion) | 33.04 (33.0) | 34.02 (34.1) | 27.95 (28.3) | 34.55 (34.2) | 34.03 (33.8) |
-| S11, dB (match) | -21.35 (-23.8) | -20.92 (-22.2) | -21.66 (-23.2) | -15.88 (-17.7) | -20.78 (-24.0) |
-| DSB NF estimate, dB (noise) | 6.11 (6.06) | 5.28 (5.19) | 7.95 (7.80) | 4.97 (4.95) | 6.55 (6.55) |
-
-The layout costs 0.15 dB of NF at ss_hot, which leaves 0.05 dB to the 8 dB
-row; doc/design_notes.rst (section 6) says where it goes. The other rows of
-the table above were not run again with the core extracted.
 
 ## Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, installed and tested on this machine type), ngspice with XSPICE and
-d_cosim, xschem, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and Python 3
+d_cosim, xschem, Magic, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and Python 3
 with the packages in requirements.txt. `signoff` judges the project, and only
 its last line SIGNOFF PASS is signed off. While rows or parts stand in
 signoff/pending its verdict is SIGNOFF OPEN.
@@ -103,8 +88,9 @@ bash .ci/run  # installs what it uses, then the test target: build, pytest, sign
 ```
 
 `make test` is the test command that CI runs: it netlists the xschem cells,
-compiles the sequencer, runs the measurement tests and runs `signoff run` on
-every configuration in signoff/. `signoff sim signoff/algmix.toml BENCH
+draws the core, compiles the sequencer, runs the measurement tests and runs
+`signoff run` on every configuration in signoff/. `make crossings` runs each
+block's shortest bench at the crossings of the operating range, outside CI. `signoff sim signoff/algmix.toml BENCH
 --corner tt` runs one bench at one corner while designing.
 
 ## Layout of the repository
@@ -117,13 +103,12 @@ every configuration in signoff/. `signoff sim signoff/algmix.toml BENCH
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks, one for each bench |
 | measure/ | measurements that a deck cannot make itself, with tests in tests/ |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | configurations (whole circuit, drawn core), the locked limits and the pending list |
+| crossings/ | configuration of the crossing corners, for `make crossings` |
 | doc/ | datasheet, design review, design notes, plots and their generator |
 
 ## Status
 
-The core is drawn and extracted, and its planted layout fault
-(tests/faults/quad_swap.patch, caught by LVS) is in signoff/algmix_core.toml.
-The Verilog-A model, the sequencer's testbench and flow, and the range and
-count faults are not built yet. signoff/pending lists them with every row
-that waits for them.
+The Verilog-A model, the sequencer's testbench, reset test and flow, and the
+logic fault are not built yet. signoff/pending lists them with every row that
+waits for them.
