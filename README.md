@@ -43,10 +43,10 @@ doc/datasheet.rst, has every corner.
 | Input P1dB, low range, min gain (compression) | >= -16 dBm | -9.8 dBm | -10.7 dBm (ss_cold, ff_cold) |
 | DSB NF estimate, high range, max gain (noise) | <= 8 dB | 5.90 dB | 7.65 dB (ss_hot) |
 | S11, 2.40 to 2.4835 GHz (match) | <= -8 dB | -21.4 dB | -15.8 dB (ff_cold) |
-| Wake-up, enable to gain within 1 dB (wake) | <= 200 ns | 128.6 ns | @@WW@@ |
+| Wake-up, enable to gain within 1 dB (wake) | <= 200 ns | 128.6 ns | 130.4 ns (ss_cold, ss_hot) |
 | Supply current with LO buffer (conversion) | <= 13 mA at tt | 11.8 mA | |
-| Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 35.3 dB | @@GW@@ |
-| Ready after the gain has settled (wake) | >= 0 ns | 26.4 ns | @@RW@@ |
+| Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 35.3 dB | 30.2 dB (ss_hot) |
+| Ready after the gain has settled (wake) | >= 0 ns | 26.4 ns | 24.5 ns (ff_cold) |
 | Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot | | 1.12 uA (ff_hot) |
 
 The noise figure is an estimate from .noise with the quad held in each static
@@ -87,7 +87,11 @@ make main     # whole circuit at the typical corner, prints the results table
 bash .ci/run  # installs what it uses, then the test target: build, pytest, signoff run
 ```
 
-`make test` is the test command that CI runs: it netlists the xschem cells,
+On this machine's 8 cores `bash .ci/run` takes about 70 minutes on a clean
+clone (69 min 14 s, 446 CPU minutes), well over the 30 minutes aimed at:
+the wake bench with the sequencer (17 to 40 CPU minutes a corner) and the
+eight mismatch samples of compression (about 13 CPU minutes each) take most
+of it. `make test` is the test command that CI runs: it netlists the xschem cells,
 draws the core, compiles the sequencer, runs the measurement tests and runs
 `signoff run` on every configuration in signoff/. `make crossings` runs each
 block's shortest bench at the crossings of the operating range, outside CI. `signoff sim signoff/algmix.toml BENCH
