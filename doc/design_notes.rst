@@ -219,6 +219,18 @@ figures with the core extracted.
    and every mirrored current rose by 4 to 7% through output
    conductance. MPM, MNBL and MNVP are scaled by 1/1.062.
 
+4.10 Switch driver leakage
+   With en low at ff_hot the driver of the drain switches, a standard
+   pfet_01v8 of W 8 um parked off, leaked 0.60 uA. It is now
+   pfet_01v8_hvt (0.2 nA), and powerdown reads 1.12 uA at ff_hot.
+
+4.11 Line settling near the fast-charge release
+   At ff_hot the reference line's settling time rose smoothly to 87.7 ns
+   at 5.2 pF of line, then jumped to 94.5 ns at 5.3 pF, because the small
+   kick at the fc release (94 ns) lifts the error back above 1 mV while
+   the tail is still near it. The supported line capacitance is therefore
+   5 pF (85.9 ns at ff_hot), held by the row ref_settling_5p.
+
 5. Bench traps
 --------------
 
@@ -281,6 +293,11 @@ figures with the core extracted.
    capacitor values alone), and a fast-charge bypass across RG so that CC
    can grow (a bound of -0.29 dB). Together they are estimated at 6.78 dB
    at ss_hot. Neither is built.
+
+5.8 Measured levels in WHEN
+   A .meas WHEN cannot take an earlier measure's result as its level
+   (ngspice reports an undefined parameter). ref_start takes the settled
+   pin level from a second platform source into a bench copy of MREF.
 
 6. Core layout
 --------------
