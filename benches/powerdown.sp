@@ -4,6 +4,7 @@ algmix power-down current with LO and clock running
 * ======================================================================
 
 .include ../spice/algmix.spice
+.include ../spice/sequencer_rtl.spice
 .include platform_iref.spice
 
 .param vdd=1.8

@@ -4,6 +4,7 @@ algmix wake-up with its sequencer, two enable phases
 * ======================================================================
 
 .include ../spice/algmix.spice
+.include ../spice/sequencer_rtl.spice
 .include platform_iref.spice
 
 .param vdd=1.8

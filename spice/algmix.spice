@@ -20,18 +20,11 @@ xbuf_range  range     vss vss vdd vdd range_i   sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------
-* The clock stops with en low. The RTL runs in Icarus; the bridges only
-* cross into the event domain, and kit buffers give the real edges.
+* The clock stops with en low. The bench includes the sequencer itself,
+* as RTL in Icarus (sequencer_rtl.spice) or as the routed netlist.
 
 xgate       clk_i en_i vss vss vdd vdd clk_gated sky130_fd_sc_hd__dlclkp_1
-
-aseq_in     [clk_gated rst_i en_i] [seq_clk seq_rst seq_en] seq_in
-aseq        [seq_clk seq_rst seq_en] [seq_fc seq_ready] null seq_rtl
-aseq_out    [seq_fc seq_ready] [fc_raw ready_raw] seq_out
-
-.model seq_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1p
-.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+xseq        clk_gated rst_i en_i fc_raw ready_raw vdd vss sequencer
 
 xbuf_fc     fc_raw    vss vss vdd vdd fc_i      sky130_fd_sc_hd__buf_2
 xbuf_ready  ready_raw vss vss vdd vdd ready     sky130_fd_sc_hd__buf_4
