@@ -21,7 +21,8 @@ all: netlist
 # A new HOME has no .xschem, and parallel xschem runs then fail, so the
 # folder is made first and undo is kept in memory.
 
-netlist: $(NETLISTS) build/lvs/algmix_core.spice layout build/rtl/sequencer.vvp
+netlist: $(NETLISTS) build/lvs/algmix_core.spice build/sim/bias.spice build/sim/mixer_load.spice \
+         layout build/rtl/sequencer.vvp
 
 build/netlist/%.spice: xschem/%.sch | build/netlist
 	@mkdir -p $(HOME)/.xschem
@@ -41,6 +42,13 @@ build/lvs/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1' \
 	    -o build/lvs --netlist_filename $*.spice $<
 	@test -s $@
+
+# A leaf as a plain .subckt for benches that place it beside the drawn
+# core (signoff/algmix_core.toml lists the core alone)
+build/sim/%.spice: build/netlist/%.spice
+	@mkdir -p build/sim
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------
 # Core layout
@@ -70,27 +78,30 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# The whole circuit at the typical corner, one bench after the other, and
+# The whole circuit at the typical corner, its benches side by side, and
 # the rows they print gathered into one table.
 MAIN_BENCHES := conversion compression noise match wake
+MAIN_JOBS    ?= 5
 
 main: deps netlist
 	@mkdir -p build/main
-	@for bench in $(MAIN_BENCHES); do \
-	    echo "== $$bench"; \
-	    signoff sim signoff/algmix.toml $$bench --corner tt > build/main/$$bench.log 2>&1 \
-	        || { cat build/main/$$bench.log; exit 1; }; \
-	    grep '^row ' build/main/$$bench.log; done
+	@start=$$(date +%s); \
+	    signoff sim signoff/algmix.toml $(MAIN_BENCHES) --corner tt --samples 0 -j $(MAIN_JOBS) \
+	        --out build/signoff/algmix.main > build/main/sim.log 2>&1 || { cat build/main/sim.log; exit 1; }; \
+	    grep '^row ' build/main/sim.log; \
+	    echo "main: $$(( $$(date +%s) - start )) s with -j $(MAIN_JOBS)"
 	@echo
-	@head -n 2 build/signoff/algmix.sim.conversion/spec/table.md
-	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/algmix.sim.$$bench/spec/table.md; done
+	@cat build/signoff/algmix.main/spec/table.md
 
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=5 tests
 
+# Every configuration runs, and a failed one fails the target at the end.
 signoff: netlist
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; start=$$(date +%s); \
+	    signoff run $$config || status=1; \
+	    echo "== $$config: $$(( $$(date +%s) - start )) s"; done; exit $$status
 
 test: netlist pytest signoff
 
@@ -109,8 +120,19 @@ crossings: netlist
 	    --samples 0 --out build/crossings -j $(JOBS)
 	@cat build/crossings/spec/table.md
 
-# datasheet curves from the runs that main leaves
+# ----------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ----------------------------------------------------------------------
+# Gain against vctl in both ranges at tt and ss_hot, compression at
+# ff_cold, and the LO and S11 at every corner, beside what main leaves.
+
 plots: main
+	signoff sim signoff/algmix.toml gain_curve --corner tt,ss_hot --at range_high=0,1 \
+	    --samples 0 -j 4 --out build/signoff/algmix.curves
+	signoff sim signoff/algmix.toml lo_start match --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	    --samples 0 -j $(JOBS) --out build/signoff/algmix.drive
+	signoff sim signoff/algmix.toml compression --corner ff_cold --samples 0 \
+	    --out build/signoff/algmix.compression
 	$(PYTHON) doc/plots.py
 
 # picture of the drawn core, doc/algmix_core_layout.png (not run by CI);

@@ -9,7 +9,7 @@ algmix LO buffer start-up from power-down
 .param sup  = {vdd}
 .param flo  = 2.3e9
 .param ton  = 3n
-.param tend = 75n
+.param tend = 56n
 
 * ----------------------------------------------------------------------
 * Supplies, LO and controls
@@ -42,14 +42,15 @@ xq 0 0 0 lo_p lo_n qs qs qd qd 0 algmix_core
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
-* The waveforms are printed every 2 ps for measure.start, which cuts
+* The waveforms are printed every 10 ps for measure.start, which cuts
 * them into LO periods from the en crossing. Every period of lo_p and
 * lo_n must rise above 0.9 vdd and fall below 0.1 vdd; start_ns runs
 * from en at vdd/2 to the first period after the last one that fails.
-* A run still failing in its last period reports the whole window.
+* A run still failing in its last period reports the whole window, and
+* the window ends 53 ns after en, so such a run fails the 50 ns row.
 
 .options interp
-.tran 2p 75n 0 2p
+.tran 10p {tend} 0 4p
 .print tran v(vdd) v(en) v(lo_p) v(lo_n)
 
 .end

@@ -56,6 +56,7 @@ rs2      s11_2 0 1meg
 
 .ac lin 21 2.40g 2.4835g
 .save v(s11_1) v(s11_2)
+.print ac vdb(s11_1) vdb(s11_2)
 
 .meas ac s11_1m max vm(s11_1)
 .meas ac s11_2m max vm(s11_2)

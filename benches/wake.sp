@@ -17,14 +17,15 @@ algmix wake-up with its sequencer, two enable phases
 * ----------------------------------------------------------------------
 * clk rises through vdd/2 at 5.25 ns + k 31.25 ns. rst_n is low for the
 * first 10 ns. The first wake starts 1 ns after the edge at 36.5 ns, the
-* second 1 ns before the edge at 349 ns, after 30 ns of power-down.
+* second 1 ns before the edge at 286.5 ns, after 30 ns of power-down.
+* Each wake lasts 218 ns, so its last 50 ns window lies after ready.
 
 vsup     vdd     0  {vdd}
 vclk     clk_src 0  pulse(0 {vdd} 5n 0.5n 0.5n 14.75n 31.25n)
 rclk     clk_src clk 50
 vrst     rst_src 0  pwl(0 0 10n 0 10.5n {vdd})
 rrst     rst_src rst_n 50
-ven      en_src  0  pwl(0 0 37.25n 0 37.75n {vdd} 297.25n {vdd} 297.75n 0 347.75n 0 348.25n {vdd})
+ven      en_src  0  pwl(0 0 37.25n 0 37.75n {vdd} 255.25n {vdd} 255.75n 0 285.25n 0 285.75n {vdd})
 ren      en_src  en 50
 
 vrf      rf_src  0  sin(0 {vrf_pk} 2.44g)
@@ -51,9 +52,10 @@ cready   ready   0  20f
 * ----------------------------------------------------------------------
 * The table is printed every 20 ps for measure.wake, which reads the
 * IF envelope over one-period windows and the RF pin tone at the end.
+* An 8 ps step limit gives the gain within 0.05 dB of a 4 ps one.
 
 .options interp
-.tran 20p 610n 0 4p
+.tran 20p 504n 0 8p
 .print tran v(en) v(ready) v(rf_in) v(if_p) v(if_n)
 
 .end

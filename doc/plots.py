@@ -1,9 +1,9 @@
 # ======================================================================
-# plots.py: datasheet curves from the typical-corner runs
+# plots.py: datasheet curves from the make main and plots runs
 # ======================================================================
 #
-# Reads the run logs that `make main` leaves under build/signoff and
-# writes the PNG files beside this script.
+# Reads the run logs that `make plots` leaves under build/signoff and
+# writes the PNG files beside this script. A missing run stops it.
 
 import pathlib
 import sys
@@ -17,14 +17,100 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import runlog, wake  # noqa: E402
+from measure import runlog, start, wake  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff"
 OUT = pathlib.Path(__file__).resolve().parent
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 
-def log(bench, corner="tt"):
-    return runlog.read(RUNS / f"algmix.sim.{bench}" / "spec" / bench / corner / "run.log")
+def log(run, bench, folder):
+    return runlog.read(RUNS / run / "spec" / bench / folder / "run.log")
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=80)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------
+# Gain against vctl
+# ----------------------------------------------------------------------
+
+def plot_gain_curve():
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner, style in (("tt", "-"), ("ss_hot", "--")):
+        for level, label in ((1, "high range"), (0, "low range")):
+            text = log("algmix.curves", "gain_curve", f"{corner}_range_high_{level}")
+            vdd = max(runlog.series(text, "vctl"))
+            axis.plot(runlog.series(text, "vctl") / vdd, runlog.series(text, "cg_db"), "o" + style,
+                      color="tab:blue" if level else "tab:orange", label=f"{label}, {corner}")
+    axis.axhline(16, color="tab:red", linestyle=":", label="16 dB")
+    axis.set_xlabel("vctl / vdd")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, loc="lower right")
+    save(figure, "gain_vctl.png")
+
+
+# ----------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------
+
+def plot_compression():
+    figure, axis = plt.subplots(figsize=(5, 3))
+    for run, corner in (("algmix.main", "tt"), ("algmix.compression", "ff_cold")):
+        text = log(run, "compression", corner)
+        power = runlog.series(text, "pin")
+        gain = 20 * np.log10(runlog.series(text, "vout")) - power
+        axis.plot(power, gain - gain[0], "o-", label=corner)
+    axis.axhline(-1, color="tab:red", linestyle="--")
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("gain change (dB)")
+    axis.set_title("low range, vctl 0")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    save(figure, "compression.png")
+
+
+# ----------------------------------------------------------------------
+# Input match
+# ----------------------------------------------------------------------
+
+def plot_match():
+    figure, axis = plt.subplots(figsize=(5, 3))
+    for corner in CORNERS:
+        frequency, state_1, state_2 = runlog.table(log("algmix.drive", "match", corner),
+                                                   ["frequency", "vdb(s11_1)", "vdb(s11_2)"], analysis="AC Analysis")
+        axis.plot(frequency / 1e9, np.maximum(state_1, state_2), label=corner)
+    axis.axhline(-8, color="tab:red", linestyle="--")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("S11 (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, "s11.png")
+
+
+# ----------------------------------------------------------------------
+# LO at the quad gates
+# ----------------------------------------------------------------------
+
+def plot_lo():
+    figure, axes = plt.subplots(1, 3, figsize=(8, 2.8), sharey=True)
+    for axis, corner in zip(axes, ("tt", "ss_cold", "ff_hot")):
+        time, _, _, lo_p, lo_n = runlog.table(log("algmix.drive", "lo_start", corner),
+                                              ["time", "v(vdd)", "v(en)", "v(lo_p)", "v(lo_n)"])
+        window = time >= time[-1] - 2 / start.LO_HZ
+        shown = (time[window] - time[window][0]) * 1e12
+        axis.plot(shown, lo_p[window], label="lo_p")
+        axis.plot(shown, lo_n[window], label="lo_n")
+        axis.set_title(corner)
+        axis.set_xlabel("time (ps)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("gate voltage (V)")
+    axes[0].legend(fontsize=7)
+    save(figure, "lo_gates.png")
 
 
 # ----------------------------------------------------------------------
@@ -32,16 +118,20 @@ def log(bench, corner="tt"):
 # ----------------------------------------------------------------------
 
 def plot_wake():
-    time, enable, ready, rf_in, if_p, if_n = runlog.table(log("wake"), ["time", "v(en)", "v(ready)", "v(rf_in)",
-                                                                       "v(if_p)", "v(if_n)"])
+    time, enable, ready, rf_in, if_p, if_n = runlog.table(log("algmix.main", "wake", "tt"),
+                                                          ["time", "v(en)", "v(ready)", "v(rf_in)",
+                                                           "v(if_p)", "v(if_n)"])
     signal = if_p - if_n
     period = 1 / wake.IF_HZ
     rises = runlog.crossings(time, enable, enable.max() / 2)
+    falls = runlog.crossings(time, enable, enable.max() / 2, rising=False)
     figure, axes = plt.subplots(1, len(rises), figsize=(8, 3), sharey=True)
     for number, (axis, rise) in enumerate(zip(np.atleast_1d(axes), rises), 1):
-        ends = np.arange(rise + period, min(rise + 260e-9, time[-1]), period / 4)
-        amplitude = [runlog.tone(time, signal, wake.IF_HZ, end - period, end) for end in ends]
-        final = amplitude[-1]
+        later = falls[falls > rise]
+        stop = later[0] if len(later) else time[-1]
+        ends = np.arange(rise + period, stop + 1e-15, period / 4)
+        amplitude = np.array([runlog.tone(time, signal, wake.IF_HZ, end - period, end) for end in ends])
+        final = runlog.tone(time, signal, wake.IF_HZ, stop - wake.FINAL_WINDOW, stop)
         axis.plot((ends - rise) * 1e9, 20 * np.log10(np.maximum(amplitude, 1e-9) / final), color="tab:blue")
         axis.axhspan(-1, 1, color="tab:green", alpha=0.15)
         ready_time = runlog.crossings(time, ready, ready.max() / 2)
@@ -54,30 +144,15 @@ def plot_wake():
         axis.grid(True, alpha=0.3)
     np.atleast_1d(axes)[0].set_ylabel("IF amplitude against final (dB)")
     np.atleast_1d(axes)[0].legend(loc="lower right")
-    figure.tight_layout()
-    figure.savefig(OUT / "wake_tt.png", dpi=80)
-
-
-# ----------------------------------------------------------------------
-# Compression
-# ----------------------------------------------------------------------
-
-def plot_compression():
-    text = log("compression")
-    power = runlog.series(text, "pin")
-    output = runlog.series(text, "vout")
-    gain = 20 * np.log10(output) - power
-    figure, axis = plt.subplots(figsize=(5, 3))
-    axis.plot(power, gain - gain[0], "o-")
-    axis.axhline(-1, color="tab:red", linestyle="--")
-    axis.set_xlabel("available input power (dBm)")
-    axis.set_ylabel("gain change (dB)")
-    axis.set_title("low range, vctl 0, tt")
-    axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "compression_tt.png", dpi=80)
+    save(figure, "wake_tt.png")
 
 
 if __name__ == "__main__":
-    plot_wake()
-    plot_compression()
+    try:
+        plot_gain_curve()
+        plot_compression()
+        plot_match()
+        plot_lo()
+        plot_wake()
+    except runlog.MeasureError as error:
+        sys.exit(f"plots: {error}")
