@@ -37,6 +37,7 @@ istn     if_n    0  pwl(0 0 20n 0 20.1n 50u)
 
 bcm      cm      0  v=(v(if_p)+v(if_n))/2
 
+.options klu
 .tran 20p 150n 0 50p
 .save v(cm)
 .meas tran cm_before     find v(cm) at=19n

@@ -52,6 +52,7 @@ cload    if_p    if_n 0.5p
 bifi     ifi  0  v=v(if_p,if_n)*cos(2*pi*140e6*time)
 bifq     ifq  0  v=v(if_p,if_n)*sin(2*pi*140e6*time)
 
+.options klu
 .tran 8p 202n 0 8p
 .save v(if_p) v(if_n) v(ifi) v(ifq)
 

@@ -61,6 +61,7 @@ bifq     ifq  0  v=v(if_p,if_n)*sin(2*pi*140e6*time)
 brfi     rfi  0  v=v(rf_in)*cos(2*pi*2.44e9*time)
 brfq     rfq  0  v=v(rf_in)*sin(2*pi*2.44e9*time)
 
+.options klu
 .tran 8p 73.6n 0 8p
 .save v(if_p) v(if_n) v(rf_in) v(ifi) v(ifq) v(rfi) v(rfq) i(vsup) v(xdut.node_a) v(xdut.node_b)
 .save v(xdut.lo_p) v(xdut.lo_n) v(lohigh_p) v(lohigh_n) v(loboth)

@@ -38,6 +38,7 @@ cload    if_p    if_n 0.5p
 bloi     loi  0  v=v(if_p,if_n)*cos(2*pi*2.30e9*time)
 bloq     loq  0  v=v(if_p,if_n)*sin(2*pi*2.30e9*time)
 
+.options klu
 .tran 8p 30n 0 8p
 .save v(if_p) v(if_n) v(loi) v(loq)
 .meas tran lo_i integ v(loi) from=10n to=30n

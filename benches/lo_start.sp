@@ -50,6 +50,7 @@ xq 0 0 0 lo_p lo_n qs qs qd qd 0 algmix_core
 * the window ends 53 ns after en, so such a run fails the 50 ns row.
 
 .options interp
+.options klu
 .tran 10p {tend} 0 4p
 .print tran v(vdd) v(en) v(lo_p) v(lo_n)
 

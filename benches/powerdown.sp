@@ -40,6 +40,7 @@ cready   ready   0  20f
 * macro's current, and iref_ua is the pin current that the macro returns
 * to vss. Both are averaged over two clock periods after the first edges.
 
+.options klu
 .tran 10p 100n 0 10p
 .save i(vsup) i(v.xref.vpin)
 .meas tran isup    avg i(vsup) from=37.5n to=100n

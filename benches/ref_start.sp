@@ -76,6 +76,7 @@ bwin2    win2    0  v=(time < ten2) ? 2 : v(err)
 * Analysis
 * ----------------------------------------------------------------------
 
+.options klu
 .tran 0.1n {tend} 0 0.2n
 .save v(iref) v(level) v(err) v(win1) v(win2) i(v.xref.vpin)
 

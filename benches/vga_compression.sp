@@ -65,6 +65,7 @@ Bout_c out_c 0 V = V(if_p,if_n)*cos(2*pi*fif*time)
 Bout_s out_s 0 V = V(if_p,if_n)*sin(2*pi*fif*time)
 
 .save v(in_c) v(in_s) v(out_c) v(out_s)
+.options klu
 .tran 5p {48*tif} 0 10p
 
 .meas tran ic1 integ v(in_c)  from={4*tif}  to={8*tif}

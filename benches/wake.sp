@@ -16,16 +16,19 @@ algmix wake-up with its sequencer, two enable phases
 * Timeline
 * ----------------------------------------------------------------------
 * clk rises through vdd/2 at 5.25 ns + k 31.25 ns. rst_n is low for the
-* first 10 ns. The first wake starts 1 ns after the edge at 36.5 ns, the
-* second 1 ns before the edge at 286.5 ns, after 30 ns of power-down.
-* Each wake lasts 218 ns, so its last 50 ns window lies after ready.
+* first 3 ns. The first wake starts from cold 1 ns before the edge at
+* 5.25 ns, so fc is released at the earliest. The second starts 1 ns
+* after the edge at 192.75 ns, after 30 ns of power-down, so fc is
+* released at the latest. Each wake ends after ready has risen, and the
+* last three IF periods, read for the final gain, follow the settling by
+* more than 15 ns.
 
 vsup     vdd     0  {vdd}
 vclk     clk_src 0  pulse(0 {vdd} 5n 0.5n 0.5n 14.75n 31.25n)
 rclk     clk_src clk 50
-vrst     rst_src 0  pwl(0 0 10n 0 10.5n {vdd})
+vrst     rst_src 0  pwl(0 0 3n 0 3.5n {vdd})
 rrst     rst_src rst_n 50
-ven      en_src  0  pwl(0 0 37.25n 0 37.75n {vdd} 255.25n {vdd} 255.75n 0 285.25n 0 285.75n {vdd})
+ven      en_src  0  pwl(0 0 4n 0 4.5n {vdd} 163.5n {vdd} 164n 0 193.5n 0 194n {vdd})
 ren      en_src  en 50
 
 vrf      rf_src  0  sin(0 {vrf_pk} 2.44g)
@@ -55,7 +58,8 @@ cready   ready   0  20f
 * An 8 ps step limit gives the gain within 0.05 dB of a 4 ps one.
 
 .options interp
-.tran 20p 504n 0 8p
+.options klu
+.tran 20p 364n 0 8p
 .print tran v(en) v(ready) v(rf_in) v(if_p) v(if_n)
 
 .end

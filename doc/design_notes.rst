@@ -299,6 +299,18 @@ figures with the core extracted.
    (ngspice reports an undefined parameter). ref_start takes the settled
    pin level from a second platform source into a bench copy of MREF.
 
+5.9 Step limit that does not divide the run
+   With the conversion run cut to 73.5 ns and an 8 ps step limit, ngspice
+   stopped at the last point with "timestep too small" (tt). The run now
+   ends at 73.6 ns, a whole number of steps, and every transient bench
+   keeps its stop time a multiple of its step limit and print step.
+
+5.10 KLU and .noise
+   Set for every simulation, ngspice's KLU solver stopped the noise bench
+   with "Noise simulation is not (yet) supported with 'option KLU'" (tt).
+   It is set in the transient decks alone, where it gave the same figures
+   as the default solver 14% sooner (conversion, tt: 79 against 92 s).
+
 6. Core layout
 --------------
 

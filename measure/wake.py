@@ -11,8 +11,9 @@ from . import runlog
 
 IF_HZ = 140e6
 RF_HZ = 2.44e9
-# 50 ns holds exactly 7 IF and 122 RF periods, so both tones are clean
-FINAL_WINDOW = 50e-9
+# three IF periods and 52 RF periods, so each tone is read over whole periods
+FINAL_WINDOW = 3 / IF_HZ
+RF_WINDOW = 52 / RF_HZ
 BAND_DB = 1.0
 
 
@@ -49,7 +50,7 @@ def wakes(time, enable, ready, rf_in, if_out, threshold):
         if len(ready_rises) == 0:
             raise runlog.MeasureError(f"ready never rises in the wake at {rise * 1e9:.1f} ns")
         gain = (runlog.tone(time, if_out, IF_HZ, stop - FINAL_WINDOW, stop)
-                / runlog.tone(time, rf_in, RF_HZ, stop - FINAL_WINDOW, stop))
+                / runlog.tone(time, rf_in, RF_HZ, stop - RF_WINDOW, stop))
         found.append((rise, settled, ready_rises[0], 20 * np.log10(gain)))
     return found
 
