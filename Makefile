@@ -21,7 +21,7 @@ all: netlist
 # A new HOME has no .xschem, and parallel xschem runs then fail, so the
 # folder is made first and undo is kept in memory.
 
-netlist: $(NETLISTS) build/lvs/algmix_core.spice layout build/rtl/sequencer.vvp
+netlist: $(NETLISTS) build/lvs/algmix_core.spice layout build/rtl/sequencer.vvp build/model/algmix.osdi
 
 build/netlist/%.spice: xschem/%.sch | build/netlist
 	@mkdir -p $(HOME)/.xschem
@@ -62,6 +62,14 @@ layout:
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------
+
+build/model/algmix.osdi: model/algmix.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------
 # Main run and tests
