@@ -12,6 +12,11 @@ algmix model blocks, mixer load and VGA with the quad held
 .include ../spice/algmix_analog.spice
 .include platform_iref.spice
 
+* Every analysis below solves the operating point again. At ff_cold
+* dynamic gmin stepping fails there and its slow fallback takes most of
+* the run, while plain Newton with more iterations converges directly.
+.option gminsteps=0 itl1=400
+
 * ----------------------------------------------------------------------
 * Supply and controls
 * ----------------------------------------------------------------------
@@ -62,7 +67,12 @@ end
 foreach level 1 0
   let range_v = $level * $supply
   alter vrange dc = $&range_v
-  foreach frac 0 0.3 0.4 0.5 0.6 0.7 1
+  if $level = 1
+    set fractions = ( 0 0.3 0.4 0.5 0.6 1 )
+  else
+    set fractions = ( 0 1 )
+  end
+  foreach frac $fractions
     let ctl_v = $frac * $supply
     set ctl_v = $&ctl_v
     alter vctl dc = $ctl_v

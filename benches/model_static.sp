@@ -11,6 +11,11 @@ algmix model blocks, transconductor with the quad held
 .include ../spice/algmix_analog.spice
 .include platform_iref.spice
 
+* Every analysis below solves the operating point again. At ff_cold
+* dynamic gmin stepping fails there and its slow fallback takes most of
+* the run, while plain Newton with more iterations converges directly.
+.option gminsteps=0 itl1=400
+
 * ----------------------------------------------------------------------
 * Supply and controls
 * ----------------------------------------------------------------------
