@@ -22,7 +22,7 @@ all: netlist
 # folder is made first and undo is kept in memory.
 
 netlist: $(NETLISTS) build/lvs/algmix_core.spice build/sim/bias.spice build/sim/mixer_load.spice \
-         layout build/rtl/sequencer.vvp
+         layout build/rtl/sequencer.vvp build/model/algmix.osdi
 
 build/netlist/%.spice: xschem/%.sch | build/netlist
 	@mkdir -p $(HOME)/.xschem
@@ -70,6 +70,14 @@ layout:
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------
+
+build/model/algmix.osdi: model/algmix.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------
 # Main run and tests
