@@ -7,8 +7,8 @@ algmix design notes
 
 Each entry is a failure met while the blocks were designed, with its cause
 and the fix now in the design. Figures are from schematic simulation at the
-corner named, except in section 6, which is about the drawn core and gives
-figures with the core extracted.
+corner named, except in sections 6 and 7, which give figures with the core
+extracted.
 
 1. Transconductor and quad
 --------------------------
@@ -354,3 +354,35 @@ figures with the core extracted.
    now makes the slip in the schematic and in the layout script alike, as
    a designer who drew the wrong schematic would, so LVS still matches and
    the extracted core reads 36.3 dB at tt.
+
+7. Sign-off time
+----------------
+
+7.1 Wake runs at the run time-out
+   The sign-off run of the drawn core took 69 minutes on 8 cores, and each
+   wake run (610 ns, 4 ps step limit) took 1590 to 1784 s, close to the
+   30 minutes that signoff allows one run. The spec check then failed in
+   a CI run on another machine after 4453 s, and the part of its log on
+   record does not name the item. The wake bench now runs 364 ns: a cold
+   wake with en 1 ns before a clock edge, so fc is released at the
+   earliest, and a second wake after 30 ns of power-down with en 1 ns
+   after an edge, so fc is released at the latest, each read over three
+   IF periods at its end. With an 8 ps step limit and KLU a run takes
+   620 s at ff_cold and 834 s at ss_cold, and the figures stay within
+   2 ns and 0.02 dB of the long bench.
+
+7.2 Step limit not binding in the wake bench
+   The wake bench took 1058 s at tt with step limits of 8 ps and 16 ps
+   alike. Runs of 60 ns with en held high took 79 s for the analog level
+   alone, 102 s with the kit buffers and clock gate, and 130 s with the
+   sequencer in Icarus through d_cosim, so the clock edges and the
+   co-simulation set the step there, not the RF tone. Only a shorter run
+   cut its time.
+
+7.3 Shorter reading windows
+   The conversion and compression benches read each step over three IF
+   periods (21.43 ns) in place of seven (50 ns), with 52 RF periods for
+   the RF tone, and run with an 8 ps step limit. At tt the maximum gain
+   moved from 35.235 to 35.238 dB and the input P1dB from -9.83 to
+   -9.90 dBm, and the runs took 88 s in place of 222 s and 215 s in
+   place of 702 s (both on a loaded machine).

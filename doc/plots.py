@@ -42,7 +42,7 @@ def plot_gain_curve():
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner, style in (("tt", "-"), ("ss_hot", "--")):
         for level, label in ((1, "high range"), (0, "low range")):
-            text = log("algmix.curves", "gain_curve", f"{corner}_range_high_{level}")
+            text = log("algmix.curves", "gain_curve", f"{corner}_range_high_{level:.1f}")
             vdd = max(runlog.series(text, "vctl"))
             axis.plot(runlog.series(text, "vctl") / vdd, runlog.series(text, "cg_db"), "o" + style,
                       color="tab:blue" if level else "tab:orange", label=f"{label}, {corner}")
@@ -84,11 +84,12 @@ def plot_match():
         frequency, state_1, state_2 = runlog.table(log("algmix.drive", "match", corner),
                                                    ["frequency", "vdb(s11_1)", "vdb(s11_2)"], analysis="AC Analysis")
         axis.plot(frequency / 1e9, np.maximum(state_1, state_2), label=corner)
-    axis.axhline(-8, color="tab:red", linestyle="--")
+    axis.axhline(-8, color="tab:red", linestyle="--", label="-8 dB")
+    axis.set_ylim(-25, -5)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("S11 (dB)")
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    axis.legend(fontsize=7, ncol=3, loc="center")
     save(figure, "s11.png")
 
 
