@@ -12,10 +12,10 @@ algmix input 1 dB compression, low range, minimum gain
 * Sources
 * ----------------------------------------------------------------------
 * Available power -30, -20, -15, -12, -9 and -6 dBm, finer near the
-* knee, 32 ns each from one settled state. Each step settles 10 ns and
-* is read over the next three IF periods (21.43 ns).
+* knee, from one settled state, 21 ns apart. Each step settles 5.5 ns
+* and is read over the next two IF periods (14.29 ns).
 
-.param tw={3/140e6}
+.param tw={2/140e6}
 .param a1={2*sqrt(2*50*1e-3*10**(-30/10))}
 .param a2={2*sqrt(2*50*1e-3*10**(-20/10))}
 .param a3={2*sqrt(2*50*1e-3*10**(-15/10))}
@@ -24,8 +24,8 @@ algmix input 1 dB compression, low range, minimum gain
 .param a6={2*sqrt(2*50*1e-3*10**(-6/10))}
 
 vsup     vdd     0  {vdd}
-brf      rf_src  0  v=pwl(time, 0,a1, 42n,a1, 43n,a2, 74n,a2, 75n,a3, 106n,a3, 107n,a4, 138n,a4,
-+                        139n,a5, 170n,a5, 171n,a6)*sin(2*pi*2.44e9*time)
+brf      rf_src  0  v=pwl(time, 0,a1, 34.5n,a1, 35.5n,a2, 55.5n,a2, 56.5n,a3,
++                        76.5n,a3, 77.5n,a4, 97.5n,a4, 98.5n,a5, 118.5n,a5, 119.5n,a6)*sin(2*pi*2.44e9*time)
 rrf      rf_src  rf_dc 50
 cdc      rf_dc   rf_in 100p    $ off-chip DC block, so the source takes none of the CG current
 vlop     lop_src 0  sin(0 0.4 2.30g)
@@ -53,21 +53,21 @@ bifi     ifi  0  v=v(if_p,if_n)*cos(2*pi*140e6*time)
 bifq     ifq  0  v=v(if_p,if_n)*sin(2*pi*140e6*time)
 
 .options klu
-.tran 8p 202n 0 8p
+.tran 8p 139.36n 0 8p
 .save v(if_p) v(if_n) v(ifi) v(ifq)
 
-.meas tran i1 integ v(ifi) from=20n to=41.428571n
-.meas tran q1 integ v(ifq) from=20n to=41.428571n
-.meas tran i2 integ v(ifi) from=52n to=73.428571n
-.meas tran q2 integ v(ifq) from=52n to=73.428571n
-.meas tran i3 integ v(ifi) from=84n to=105.428571n
-.meas tran q3 integ v(ifq) from=84n to=105.428571n
-.meas tran i4 integ v(ifi) from=116n to=137.428571n
-.meas tran q4 integ v(ifq) from=116n to=137.428571n
-.meas tran i5 integ v(ifi) from=148n to=169.428571n
-.meas tran q5 integ v(ifq) from=148n to=169.428571n
-.meas tran i6 integ v(ifi) from=180n to=201.428571n
-.meas tran q6 integ v(ifq) from=180n to=201.428571n
+.meas tran i1 integ v(ifi) from=20n to=34.285714n
+.meas tran q1 integ v(ifq) from=20n to=34.285714n
+.meas tran i2 integ v(ifi) from=41n to=55.285714n
+.meas tran q2 integ v(ifq) from=41n to=55.285714n
+.meas tran i3 integ v(ifi) from=62n to=76.285714n
+.meas tran q3 integ v(ifq) from=62n to=76.285714n
+.meas tran i4 integ v(ifi) from=83n to=97.285714n
+.meas tran q4 integ v(ifq) from=83n to=97.285714n
+.meas tran i5 integ v(ifi) from=104n to=118.285714n
+.meas tran q5 integ v(ifq) from=104n to=118.285714n
+.meas tran i6 integ v(ifi) from=125n to=139.285714n
+.meas tran q6 integ v(ifq) from=125n to=139.285714n
 
 .meas tran vout_1 param='2*sqrt(i1**2+q1**2)/tw'
 .meas tran vout_2 param='2*sqrt(i2**2+q2**2)/tw'

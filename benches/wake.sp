@@ -18,7 +18,7 @@ algmix wake-up with its sequencer, two enable phases
 * clk rises through vdd/2 at 5.25 ns + k 31.25 ns. rst_n is low for the
 * first 3 ns. The first wake starts from cold 1 ns before the edge at
 * 5.25 ns, so fc is released at the earliest. The second starts 1 ns
-* after the edge at 192.75 ns, after 30 ns of power-down, so fc is
+* after the edge at 161.5 ns, after 18 ns of power-down, so fc is
 * released at the latest. Each wake ends after ready has risen, and the
 * last three IF periods, read for the final gain, follow the settling by
 * more than 15 ns.
@@ -28,7 +28,7 @@ vclk     clk_src 0  pulse(0 {vdd} 5n 0.5n 0.5n 14.75n 31.25n)
 rclk     clk_src clk 50
 vrst     rst_src 0  pwl(0 0 3n 0 3.5n {vdd})
 rrst     rst_src rst_n 50
-ven      en_src  0  pwl(0 0 4n 0 4.5n {vdd} 163.5n {vdd} 164n 0 193.5n 0 194n {vdd})
+ven      en_src  0  pwl(0 0 4n 0 4.5n {vdd} 144n {vdd} 144.5n 0 162.25n 0 162.75n {vdd})
 ren      en_src  en 50
 
 vrf      rf_src  0  sin(0 {vrf_pk} 2.44g)
@@ -59,7 +59,7 @@ cready   ready   0  20f
 
 .options interp
 .options klu
-.tran 20p 364n 0 8p
+.tran 20p 332.8n 0 8p
 .print tran v(en) v(ready) v(rf_in) v(if_p) v(if_n)
 
 .end
