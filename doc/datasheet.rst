@@ -78,38 +78,37 @@ itself, which returns to vss through the diode. The reference must
 therefore run whenever en can rise, and after power-up it must have run
 for the lead time below before the first en. Every bench feeds the pin
 from a kit pfet_01v8 mirror (W 8 um, L 1 um) on a supply of its own, with
-2 pF of line capacitance. The table gives the ref_start and powerdown
-figures of the sign-off run (section 5).
+2 pF of line capacitance. The table gives the ref_start figures of the
+sign-off run (section 5).
 
-==================================  =====  =======  ======  =======  ======
-Figure (bench)                      tt     ss_cold  ss_hot  ff_cold  ff_hot
-==================================  =====  =======  ======  =======  ======
-Pin voltage, V (ref_start)          0.672  0.727    0.652   0.693    0.618
-Pin current, uA (ref_start)         19.93  19.75    19.88   19.98    20.10
-Lead time at 2 pF, ns (ref_start)   161    140      175     136      169
-Line settling after en, ns          42.4   27.4     51.9    37.8     55.7
-Line kick after en, mV              48.7   39.8     49.3    48.8     58.3
-==================================  =====  =======  ======  =======  ======
+=================================  =====  =======  ======  =======  ======
+Figure (bench)                     tt     ss_cold  ss_hot  ff_cold  ff_hot
+=================================  =====  =======  ======  =======  ======
+Pin voltage, V (ref_start)         0.672  0.726    0.652   0.693    0.618
+Pin current, uA (ref_start)        19.93  19.75    19.88   19.98    20.10
+Lead time at 2 pF, ns (ref_start)  161    140      175     136      169
+Line settling after en, ns         42.4   27.4     51.9    37.8     55.7
+Line kick after en, mV             48.7   39.8     49.3    48.8     58.3
+=================================  =====  =======  ======  =======  ======
 
-The kit mirror delivers at least 98.8% of 20 uA at 1.62 V (ss_cold). The
-line settles within 1 mV before the earliest fast-charge release (94 ns)
-with up to 5 pF of line capacitance, which is the supported value: the
-row ref_settling_5p holds it at every corner (85.9 ns worst, at ff_hot), and
-5.3 pF fails at ff_hot (94.5 ns). The lead time is 175 ns at 2 pF and
-314 ns at 5 pF, both at ss_hot. In power-down the reference draws
-20.1 uA from the platform's supply at ff_hot, none of it from vdd. A wake
-with the reference started together with en fails at ss_hot (ready
-44.2 ns before the gain settles), and one with the reference started
-175 ns before en gives the same figures as with it always running. These
-two runs were made on the schematic of the previous core with
-`signoff sim signoff/algmix.toml wake --corner ss_hot --at ref_ton=...`,
-the second on a copy of the generated deck with en moved 8 clock
-periods later, and no row holds them.
+The kit mirror delivers at least 98.8% of 20 uA. The line settles within
+1 mV before the earliest fast-charge release (94 ns) with up to 5 pF of
+line capacitance, which is the supported value: the row ref_settling_5p
+holds it at every corner (85.9 ns worst, at ff_hot). In the run
+before the core was drawn, 5.3 pF failed at ff_hot (94.5 ns). The lead time is
+175 ns at 2 pF and 314 ns at 5 pF, worst over the corners. In
+power-down the reference draws 20.1 uA from the platform's supply at
+ff_hot, none of it from vdd. A wake with the reference started together
+with en failed at ss_hot (ready 44.2 ns before the gain settled), and one
+with the reference started 175 ns before en gave the same figures as with
+it always running. These two runs were made on the schematic of the
+previous core with `signoff sim signoff/algmix.toml wake --corner ss_hot
+--at ref_ton=...`, on the earlier wake bench, and no row holds them.
 
 4. Operating conditions
 -----------------------
 
-Every figure in sections 5 to 8 is from ngspice with the kit's models, at
+Every figure in sections 3 to 12 is from ngspice with the kit's models, at
 the five corners below, with algmix_core extracted from its layout (wire
 capacitance) and the other blocks as schematics, unless a table says
 otherwise. signoff's own table labels these rows "met on the schematic",
@@ -134,37 +133,42 @@ The table gives each row of the specification and of the project at every
 corner, from `signoff run signoff/algmix.toml` (the run that CI makes) on
 the design as committed. The noise figure is an estimate from .noise with
 the quad held in each static LO state, referred through the commutation
-gain, because ngspice has no periodic noise analysis.
+gain, because ngspice has no periodic noise analysis. The model rows come
+from the Verilog-A model fitted at each corner (section 15).
 
-=======================================  ==========  =====  =======  ======  =======  ======
-Figure (bench)                           Limit       tt     ss_cold  ss_hot  ff_cold  ff_hot
-=======================================  ==========  =====  =======  ======  =======  ======
-Conversion gain, max, dB (conversion)    >= 16       35.2   36.5     30.1    36.6     35.6
-Gain span, high range, dB                >= 12       21.5   19.9     18.4    23.9     22.1
-Input P1dB, low range, dBm               >= -16      -9.8   -10.7    -9.8    -10.7    -9.5
-DSB NF estimate, dB (noise)              <= 8        5.90   5.11     7.65    4.77     6.26
-S11, 2.40 to 2.4835 GHz, dB (match)      <= -8       -21.4  -20.9    -21.5   -15.8    -20.8
-Wake-up, ns (wake)                       <= 200      128.6  130.4    130.4   128.6    128.6
-Ready after settling, ns (wake)          >= 0        26.4   24.7     25.4    24.5     26.3
-Gain after wake-up, dB (wake)            >= 16       35.3   36.5     30.2    36.5     35.7
-Supply current, mA (conversion)          <= 13 (tt)  11.8   9.9      10.7    12.9     14.1
-VGA v1db, V (vga_compression)            >= 0.5      0.73   0.68     0.58    0.64     0.99
-node_a, node_b least, V (conversion)     >= 0.25     0.52   0.46     0.34    0.77     0.68
-LO stage gain at 2.30 GHz (lo_loop)      >= 3        5.80   4.96     4.37    5.82     5.20
-LO loop phase margin, deg (lo_loop)      >= 45       89.4   86.2     87.8    92.1     94.0
-LO start-up, ns (lo_start)               <= 50       3.9    5.2      5.7     2.6      3.9
-VGA common-mode overshoot, % (cm_loop)   <= 20       3.0    2.7      1.3     3.4      3.3
-Reference settling, ns (ref_start)       <= 94       42.4   27.4     51.9    37.8     55.7
-=======================================  ==========  =====  =======  ======  =======  ======
+======================================  ==========  =====  =======  ======  =======  ======
+Figure (bench)                          Limit       tt     ss_cold  ss_hot  ff_cold  ff_hot
+======================================  ==========  =====  =======  ======  =======  ======
+Conversion gain, max, dB (conversion)   >= 16       35.2   36.4     30.1    36.6     35.6
+Gain span, high range, dB               >= 12       21.5   19.9     18.3    23.9     22.1
+Input P1dB, low range, dBm              >= -16      -10.0  -11.1    -10.2   -10.8    -9.6
+DSB NF estimate, dB (noise)             <= 8        5.89   5.11     7.65    4.77     6.26
+S11, 2.40 to 2.4835 GHz, dB (match)     <= -8       -21.4  -20.9    -21.5   -15.8    -20.8
+Wake-up, ns (wake)                      <= 200      128.6  130.4    130.4   128.6    128.6
+Ready after settling, ns (wake)         >= 0        24.6   25.4     25.4    24.5     24.5
+Gain after wake-up, dB (wake)           >= 16       35.3   36.4     30.2    36.5     35.7
+Supply current, mA (conversion)         <= 13 (tt)  11.8   9.9      10.7    12.9     14.1
+Model error, max gain, dB (model)       <= 1        0.41   0.09     0.48    0.22     0.37
+VGA v1db, V (vga_compression)           >= 0.5      0.73   0.68     0.58    0.64     0.99
+node_a, node_b least, V (conversion)    >= 0.25     0.52   0.46     0.34    0.77     0.68
+LO stage gain at 2.30 GHz (lo_loop)     >= 3        5.80   4.96     4.37    5.82     5.20
+LO loop phase margin, deg (lo_loop)     >= 45       89.4   86.2     87.8    92.1     94.0
+LO start-up, ns (lo_start)              <= 50       3.9    5.2      6.1     2.6      3.9
+VGA common-mode overshoot, % (cm_loop)  <= 20       3.0    2.7      1.3     3.4      3.3
+Reference settling, ns (ref_start)      <= 94       42.4   27.4     51.9    37.8     55.7
+IIP3, low range, min gain, dBm (model)  >= -8       -2.1   -3.9     -2.3    -2.7     -0.9
+======================================  ==========  =====  =======  ======  =======  ======
 
-The supply current row holds at tt alone, as the specification sets it;
-the ff_hot figure is printed and gates nothing. The stretch rows are
-printed and gate nothing: the power-down current with the LO and clock
-running is 1.12 uA at ff_hot (at most 2 uA asked), and the LO-to-IF
-feedthrough at the IF output over eight fixed-seed mismatch samples at tt
-runs from -34.7 to -28.0 dBV. IIP3 needs the model, which is not built yet. The NF
-estimate at ss_hot is 7.46 dB on the schematic and 7.65 dB with the core
-extracted, so the layout costs 0.19 dB there and leaves 0.35 dB to the row.
+The supply current row holds at tt alone, as the specification sets it,
+and the other corners are printed and gate nothing. The IIP3 row is a
+stretch row from the model. The other stretch rows gate nothing either:
+the power-down current with the LO and clock running is 1.12 uA at
+ff_hot (at most 2 uA asked), and the LO-to-IF feedthrough at the IF output
+over eight fixed-seed mismatch samples at tt runs from -34.9 to
+-28.0 dBV. The NF estimate at ss_hot is 7.46 dB on the schematic and
+7.65 dB with the core extracted, so the layout costs 0.19 dB there
+and leaves 0.35 dB to the row. The sequencer rows (section 14) are
+met: no failed check in its testbench and no unknown output after reset.
 
 6. Noise
 --------
@@ -206,46 +210,50 @@ The rows below run eight fixed-seed mismatch samples at the corner where
 each figure is thinnest, and every sample must hold the specification's
 limit. The figures are from the sign-off run.
 
-============================================  ==========  ========  ==================
-Row (bench, corner)                           Limit       Worst     Spread
-============================================  ==========  ========  ==================
-Conversion gain, max (conversion, ss_hot)     >= 16 dB    29.71 dB  29.71 to 30.44 dB
-NF estimate (noise, ss_hot)                   <= 8 dB     7.78 dB   7.61 to 7.78 dB
-Input P1dB, low range (compression, ff_cold)  >= -16 dBm  -11.50    -11.50 to -9.90 dBm
-============================================  ==========  ========  ==================
+============================================  ==========  ==========  ====================
+Row (bench, corner)                           Limit       Worst       Spread
+============================================  ==========  ==========  ====================
+Conversion gain, max (conversion, ss_hot)     >= 16 dB    29.73 dB    29.73 to 30.45 dB
+NF estimate (noise, ss_hot)                   <= 8 dB     7.78 dB     7.61 to 7.78 dB
+Input P1dB, low range (compression, ff_cold)  >= -16 dBm  -11.57 dBm  -11.57 to -10.00 dBm
+============================================  ==========  ==========  ====================
 
 8. LO drive at the quad
 -----------------------
 
-The conversion bench prints the LO state at the quad gates over 69 LO
+The conversion bench prints the LO state at the quad gates over 37 LO
 periods at maximum gain: the highest crossing level of lo_p and lo_n, the
 duty of each gate above vdd/2, the share of the period in which both are
 above vdd/2, and the overshoot above vdd. The figures are from the
 sign-off run.
 
-=================================  =====  =======  ======  =======  ======
-Figure (conversion)                tt     ss_cold  ss_hot  ff_cold  ff_hot
-=================================  =====  =======  ======  =======  ======
-Crossing level, V                  1.41   1.57     1.20    1.74     1.62
-Crossing level, share of vdd       0.78   0.97     0.74    0.88     0.82
-Duty above vdd/2, %                55.9   69.3     56.4    57.2     56.6
-Both gates above vdd/2, %          11.8   38.6     12.6    14.3     13.2
-Overshoot above vdd, mV            115    141      105     117      87
-=================================  =====  =======  ======  =======  ======
+============================  ====  =======  ======  =======  ======
+Figure (conversion)           tt    ss_cold  ss_hot  ff_cold  ff_hot
+============================  ====  =======  ======  =======  ======
+Crossing level, V             1.41  1.57     1.19    1.73     1.61
+Crossing level, share of vdd  0.78  0.97     0.74    0.87     0.81
+Duty above vdd/2, %           56.2  69.3     56.5    57.3     56.9
+Both gates above vdd/2, %     11.7  38.4     12.6    14.1     13.2
+Overshoot above vdd, mV       112   139      103     112      84
+============================  ====  =======  ======  =======  ======
 
 The final inverters are skewed so that the gates cross at 0.7 vdd or
 above, which keeps node_a and node_b above the CG V_dsat through every
 crossing (node_headroom row). At ss_cold the slow edges push the crossing
-to 0.97 vdd, and both quad halves conduct for 38.6% of the period. For a
+to 0.97 vdd, and both quad halves conduct for 38.4% of the period. For a
 commutating waveform with a dead share o, the fundamental falls as
-cos(pi o / 2), which is 1.6 dB at ss_cold. That corner still has the
-highest conversion gain (36.5 dB) and the lowest NF estimate but one
-(5.11 dB), and even if all of the added noise rose by that 1.6 dB its NF
-would stay near 6.5 dB, so the spread is accepted. The overshoot is a
+cos(pi o / 2), which is 1.7 dB at ss_cold. That corner still has the
+highest conversion gain but one (36.4 dB) and the lowest NF estimate but one
+(5.11 dB), and even if all of the added noise rose by that 1.7 dB its NF
+would stay under 7 dB, so the spread is accepted. The overshoot is a
 capacitive kick at each edge. The quad's gate oxide sees the gate less
-node_a or node_b, at most about 1.3 V (ff_cold: 1.74 V crossing and
+node_a or node_b, at most about 1.0 V (ff_cold: 1.73 V crossing and
 0.77 V least node), and the final inverters' drains exceed vdd by up to
-0.14 V for a few ps each cycle. No row holds these figures.
+0.14 V for a few ps each cycle. No row holds these figures. The
+waveforms below are the last two LO periods of the lo_start runs at tt,
+ss_cold and ff_hot, with the quad as load (`make plots`).
+
+.. image:: lo_gates.png
 
 9. Wake-up
 ----------
@@ -260,37 +268,68 @@ later. rst_n low or en low clears every flop at once.
 
 The timeline at 32 MHz is as follows, from the sign-off run.
 
-=================  ==================================================
-Time from en       Event
-=================  ==================================================
-0                  bias, LO buffer and VGA enabled, fc high
-2.6 to 5.7 ns      LO at full swing at the quad gates (lo_start)
-27 to 56 ns        reference line within 1 mV (ref_start)
-31 to 62 ns        en synchronised
-94 to 125 ns       fc released
-100 to 131 ns      gain within 1 dB of final (wake)
-125 to 156 ns      ready raised
-=================  ==================================================
+=============  =============================================
+Time from en   Event
+=============  =============================================
+0              bias, LO buffer and VGA enabled, fc high
+2.6 to 6.1 ns  LO at full swing at the quad gates (lo_start)
+27 to 56 ns    reference line within 1 mV (ref_start)
+31 to 62 ns    en synchronised
+94 to 125 ns   fc released
+98 to 130 ns   gain within 1 dB of final (wake)
+125 to 156 ns  ready raised
+=============  =============================================
 
-The wake bench runs the whole circuit with the sequencer RTL in Icarus through
-d_cosim, behind kit buffers and a kit clock gate at transistor level. It wakes
-once with en 1 ns after a clock edge and once, after 50 ns of power-down, with
-en 1 ns before an edge, and reports the worse. The curve below is the tt run
-of make main before the core was drawn, drawn by doc/plots.py.
+The wake bench runs the whole circuit with the sequencer RTL in Icarus
+through d_cosim, behind kit buffers and a kit clock gate at transistor
+level. It wakes once from cold with en 1 ns before a clock edge, so fc is
+released at the earliest (98.2 to 101.8 ns to settle), and once,
+after 18 ns of power-down, with en 1 ns after an edge, so fc is released
+at the latest (128.6 to 130.4 ns), and reports the worse. Each wake
+ends after ready, and the final gain is read over its last three IF
+periods. The curve below is the tt run of `make main`, drawn by
+doc/plots.py.
 
 .. image:: wake_tt.png
 
-10. Compression
----------------
+10. Gain control
+----------------
+
+vctl sets the triode pMOS across the VGA's fixed load, and the range pin
+shorts a degeneration resistor between the pair's split tails. The curves
+below are from the gain_curve bench (RF -40 dBm, vctl stepped by vdd/6,
+each step read over three IF periods) in both ranges at tt and ss_hot,
+run by `make plots`. The gain rises over the lower two thirds of vctl and
+is flat above about 0.67 vdd, where the triode pMOS is fully off.
+
+=====================  ==========  ============  ==============  ================
+Gain, dB (gain_curve)  vctl 0, tt  vctl vdd, tt  vctl 0, ss_hot  vctl vdd, ss_hot
+=====================  ==========  ============  ==============  ================
+High range             13.8        35.3          11.8            30.1
+Low range              1.5         23.3          1.8             20.3
+=====================  ==========  ============  ==============  ================
+
+.. image:: gain_vctl.png
+
+11. Compression and input match
+-------------------------------
 
 The input P1dB is taken in the low range at vctl 0 from one transient with
-six RF steps of -30, -20, -15, -12, -9 and -6 dBm, each read over 50 ns at
-140 MHz. The curve below is the tt run of make main before the core was
-drawn, drawn by doc/plots.py.
+six RF steps of -30, -20, -15, -12, -9 and -6 dBm, each settled for 5.5 ns
+and read over the next two IF periods at 140 MHz. The gain collapses above
+the 1 dB point, where the quad and the VGA input both clip. The curves
+below are from the tt run of `make main` (-9.9 dBm) and an ff_cold run of
+`make plots` (-10.8 dBm).
 
-.. image:: compression_tt.png
+.. image:: compression.png
 
-11. Crossings
+The S11 curves below are from the match bench at every corner (`make
+plots`), with the quad held in the worse of its two states at each
+frequency.
+
+.. image:: s11.png
+
+12. Crossings
 -------------
 
 Each block's shortest bench was run once at the crossings of the operating
@@ -298,34 +337,33 @@ range, outside CI, by `make crossings` (crossings/algmix.toml, mismatch
 rows left out). The rows are judged there as at the corners. Every figure
 is with the core extracted.
 
-=================================  ===========  ===========  ===========  ===========  =========
-Figure (bench)                     ss_cold_hv   ff_hot_lv    ss_low_rc    ff_high_rc   Limit
-=================================  ===========  ===========  ===========  ===========  =========
-Process, vdd                       ss, 1.98 V   ff, 1.62 V   ss, 1.62 V   ff, 1.98 V
-Temperature                        -40 C        105 C        105 C        -40 C
-Passives                           high R, C    high R,      low R, C     high R, C
-                                                low C
-Conversion gain, max, dB           38.9         33.1         29.8         39.9         >= 16
-Gain span, high range, dB          22.7         19.7         18.4         24.5         >= 12
-DSB NF estimate, dB (noise)        4.86         6.74         7.73         4.47         <= 8
-S11, dB (match)                    -17.3        -25.3        -23.8        -14.8        <= -8
-Supply current, mA (conversion)    12.0         11.8         10.7         13.1         13 at tt
-node_a, node_b least, V            0.65         0.42         0.34         0.74         >= 0.25
-VGA v1db, V (vga_compression)      0.84         0.75         0.58         0.87         >= 0.5
-LO stage gain (lo_loop)            6.70         4.73         4.40         6.11         >= 3
-LO phase margin, deg (lo_loop)     87.6         93.3         86.4         93.3         >= 45
-LO start-up, ns (lo_start)         4.3          4.8          4.8          3.9          <= 50
-VGA common-mode overshoot, %       3.1          2.5          1.9          3.2          <= 20
-=================================  ===========  ===========  ===========  ===========  =========
+===============================  ==========  =============  ==========  ==========  ========
+Figure (bench)                   ss_cold_hv  ff_hot_lv      ss_low_rc   ff_high_rc  Limit
+===============================  ==========  =============  ==========  ==========  ========
+Process, vdd                     ss, 1.98 V  ff, 1.62 V     ss, 1.62 V  ff, 1.98 V
+Temperature                      -40 C       105 C          105 C       -40 C
+Passives                         high R, C   high R, low C  low R, C    high R, C
+Conversion gain, max, dB         39.0        33.1           29.8        39.9        >= 16
+Gain span, high range, dB        22.7        19.6           18.3        24.4        >= 12
+DSB NF estimate, dB (noise)      4.86        6.74           7.73        4.47        <= 8
+S11, dB (match)                  -17.3       -25.3          -23.8       -14.8       <= -8
+Supply current, mA (conversion)  12.0        11.8           10.7        13.1        13 at tt
+node_a, node_b least, V          0.65        0.42           0.34        0.74        >= 0.25
+VGA v1db, V (vga_compression)    0.84        0.75           0.58        0.87        >= 0.5
+LO stage gain (lo_loop)          6.70        4.73           4.40        6.11        >= 3
+LO phase margin, deg (lo_loop)   87.6        93.3           86.4        93.3        >= 45
+LO start-up, ns (lo_start)       4.3         4.8            4.8         3.9         <= 50
+VGA common-mode overshoot, %     3.1         2.5            1.9         3.2         <= 20
+===============================  ==========  =============  ==========  ==========  ========
 
 Every block works at every crossing, and every row is met there. The
 supply current at ff_high_rc is 13.1 mA, above the 13 mA that the
 specification sets at the typical corner alone, so it is recorded and no
-row holds it. The thinnest crossing is ss_low_rc (slow transistors with
-low resistors and capacitors at 105 C), where the NF estimate is 7.73 dB
-and v1db 0.58 V, close to ss_hot.
+row holds it, and `make crossings` exits 1 on it. The thinnest crossing is
+ss_low_rc (slow transistors with low resistors and capacitors at 105 C),
+where the NF estimate is 7.73 dB and v1db 0.58 V, close to ss_hot.
 
-12. Layout
+13. Layout
 ----------
 
 layout/algmix_core.tcl draws algmix_core with the kit's own Magic device
@@ -335,21 +373,196 @@ mirrored, so both LO phases, both switch pairs and both outputs share one
 centroid, with a dummy at each end and one tap ring round the row.
 `signoff run signoff/algmix_core.toml` judges the core alone: zero DRC
 errors in KLayout and in Magic's full rules, an LVS match, its own row
-(S11 of the extracted core with L_in, replica bias and mixer-like loads,
-at most -10 dB) and the planted layout fault (one quad cross-connection
-swapped, caught by LVS). The core row's figures are given below.
+(S11 of the extracted core with L_in, the bias cell fed from the
+platform's mirror, and the mixer load, at most -10 dB) and the planted
+layout fault (one quad cross-connection swapped, caught by LVS). The core
+row's figures are given below, from that run.
 
-=======================================  ======  ======  =======
-Figure (core_match)                      tt      ss_hot  ff_cold
-=======================================  ======  ======  =======
-S11 of the core alone, dB                -20.6   -21.8   -15.4
-=======================================  ======  ======  =======
+=========================  =====  ======  =======
+Figure (core_match)        tt     ss_hot  ff_cold
+=========================  =====  ======  =======
+S11 of the core alone, dB  -21.3  -21.5   -15.8
+=========================  =====  ======  =======
 
 The picture below is drawn by doc/layout_plot.py (`make layout-plot`).
 
 .. image:: algmix_core_layout.png
 
-13. Blocks
+14. Sequencer
+-------------
+
+The sequencer is synthesisable SystemVerilog (rtl/sequencer.sv). Its clock
+is stopped with en low by a kit clock gate (sky130_fd_sc_hd__dlclkp_1) in
+the macro top. fc is en gated by the end of the count, so it rises with
+en. Two flops synchronise en, a counter then counts COUNT clock cycles, fc
+falls, and ready rises one cycle later. rst_n low or en low clears every
+flop at once, so ready falls with en even after an en pulse shorter than
+a clock period.
+
+The sequencer has the following ports.
+
+=========  =========  ===============================================
+Port       Direction  Description
+=========  =========  ===============================================
+clk        input      32 MHz, gated by en ahead of the sequencer
+rst_n      input      asynchronous clear, active low
+en         input      enable, asynchronous to clk
+fc         output     fast charge, en and not done
+ready      output     raised one clock after fc falls
+COUNT      parameter  counted cycles, 2 in the macro
+=========  =========  ===============================================
+
+Edges are numbered from the first clock rising edge after en rises (E1).
+An en edge that coincides with a clock edge may be taken at that edge or
+at the next one. The timing at 32 MHz is given below.
+
+=================  ===========  ==================
+Event              Clock edge   Time from en
+=================  ===========  ==================
+fc rises           with en      0
+en synchronised    E2           31 to 62 ns
+fc falls           E(2+COUNT)   94 to 125 ns
+ready rises        E(3+COUNT)   125 to 156 ns
+en falls           with en      fc and ready fall
+=================  ===========  ==================
+
+14.1 Verification
+~~~~~~~~~~~~~~~~~
+
+The testbench (tb/) compares fc and ready with a behavioural reference
+model after every clock edge and every change of en or rst_n. It runs the
+sequencer behind the kit clock gate's functional model at COUNT 2 as in
+the macro, and alone at COUNT 1, 2 and 3. The results below are from the
+RTL in Icarus, in the logic bench of `signoff run signoff/algmix.toml`,
+and the check counts are summed over the four sequencers.
+
+=====================  ==================================================  ======  ========
+Case                   Stimulus                                            Checks  Failures
+=====================  ==================================================  ======  ========
+power_up               inputs unknown, reset, release                          60         0
+normal_wake            en 10 ns after an edge, held past ready                104         0
+back_to_back           four wakes, en low 1, 2, 0.4 clocks and 5 ns           372         0
+short_pulse            en high 0.5 to 31 ns at five phases                    944         0
+clock_pulse            en high 1 to 3 clocks at three phases                  752         0
+reset_mid_count        rst_n released and pulsed during the count            1272         0
+enable_on_edge         en on rising and falling edges                         600         0
+enable_beside_edge     en 50 ps and 1 ns either side of an edge              3240         0
+power_down_in_count    en low after 1 to 7 edges, 2 clocks or 10 ns          1872         0
+random                 600 toggles of en and rst_n, fixed seed              12984         0
+=====================  ==================================================  ======  ========
+
+A wake that starts exactly on a clock edge may count that edge or not, so
+the checker accepts either and then holds the sequencer to the one it
+took. A one-clock error at such a wake is therefore caught only by the
+cases beside the edge. The reset test starts with every input, flop and
+the clock-gate latch unknown, applies rst_n with en and clk still
+unknown, then drives en low or high and starts the clock. It found no
+unknown output in 5109 samples of fc, ready and the gated clock. The
+planted count_short fault, a count one cycle short, gives 1752 failed
+checks (a copy with the patch applied, `signoff sim signoff/algmix.toml
+logic`), and signoff's fault check catches it in every sign-off run.
+
+@@FLOW@@
+15. Behavioural model
+---------------------
+
+The Verilog-A model (model/algmix.va, compiled by OpenVAF into
+build/model/algmix.osdi) maps the RF input straight to the IF output. A
+tone at 140 MHz on rf_in stands for the 2.44 GHz tone and appears at
+if_p and if_n at 140 MHz, so the model is driven at the IF and its pin
+needs no DC block. The LO is not a signal of the model. It enters as the
+commutation gain of the quad. The pin admittance is that of the macro at
+2.44 GHz, shown at 140 MHz by scaling its susceptance.
+
+The model follows these equations, with v_pin the pin voltage and v_n
+the input noise voltage:
+
+.. code-block:: text
+
+   i_rf  = gm_rf v_rf_sat tanh((v_pin + v_n) / v_rf_sat)
+   i_if  = c i_rf
+   v_mix = i_if (r_mix || c_mix)
+   i_out = gm_vga v_sat tanh(v_mix / v_sat)          gm_vga, v_sat from range
+   g_out = g_fix + k_tri v_soft ln(1 + exp((v_on - vctl) / v_soft))
+   v_if  = i_out / (g_out + j w c_out + Y_load)
+   S(v_n) = (F_DSB - 1) 4 k T0 50 |Z_in / (Z_in + 50)|^2
+
+At small signal the conversion gain is c gm_rf |r_mix || c_mix| gm_vga
+|Z_out || Z_load|. The supply draws idd, and the outputs sit at v_cm.
+
+The parameters are fitted at each corner by measure.model from the block
+runs listed below. Each run simulates the analog macro through its own
+ports and pins, so the range pin reaches the VGA figures exactly as in the
+macro.
+
+=================  ==================================================  ======================
+Parameter          Taken from                                          Bench deck
+=================  ==================================================  ======================
+g_in, b_in         pin admittance at 2.44 GHz, quad held high and low  model_static
+gm_rf              mixer output per pin volt at 2.44 GHz, divided by   model_static,
+                   the mixer load at 2.44 GHz                          model_chain
+F_DSB (v_n)        static .noise in both held states, IF chain noise   model_static,
+                   referred through the static transconductance        model_chain
+c                  IF current out of the running quad against the RF   model_quad,
+                   current out of the held quad, for one current       model_static
+                   pushed into node_a and pulled from node_b
+r_mix, c_mix       mixer load at 140 MHz, quad held                    model_chain
+gm_high, gm_low    VGA gain from the mixer output over its output      model_chain
+                   impedance at 140 MHz, median over vctl
+g_fix, k_tri,      VGA output conductance over vctl, high range,       model_chain
+v_on, v_soft       IF port open
+c_out              VGA output susceptance at vctl = vdd                model_chain
+v_rf_sat           tanh fit of five RF steps (-25 to -6 dBm), held     model_compression
+v_sat_low,         tanh fit of five current steps (0.1 to 1.7 mA) at   model_compression
+v_sat_high         the mixer output, vctl 0, each range
+idd, v_cm          supply current with the LO running, output common   model_quad,
+                   mode                                                model_static
+=================  ==================================================  ======================
+
+The same command then runs the fitted model (model_behaviour) for the
+gain over vctl in both ranges, the match, the noise at maximum gain and a
+two-tone test at 138 and 142 MHz, -30 dBm each, in the low range at
+vctl 0. It also runs the whole circuit for 20 ns at maximum gain (high
+range, vctl = vdd, RF -40 dBm) and reads the last two IF periods
+(model_conversion). The row model_agreement holds the difference of the
+two maximum gains to 1 dB at every corner.
+
+The table gives the model bench's figures from `signoff run
+signoff/algmix.toml`. The whole-circuit gain is on transistors with the
+extracted core and the other leaves as schematics. Every other figure
+comes from the model.
+
+=====================================  =====  =======  ======  =======  ======
+Figure                                 tt     ss_cold  ss_hot  ff_cold  ff_hot
+=====================================  =====  =======  ======  =======  ======
+Max gain, whole circuit, dB            35.20  36.38    30.15   36.62    35.60
+Max gain, model, dB                    35.61  36.47    30.63   36.84    35.97
+Model error, dB (at most 1)            0.41   0.09     0.48    0.22     0.37
+Gain at vctl 0, high range, model, dB  14.06  16.49    12.21   12.82    13.79
+Gain at vctl 0, low range, model, dB   1.67   2.95     2.09    0.55     0.71
+IIP3, low range, vctl 0, model, dBm    -2.1   -3.9     -2.3    -2.7     -0.9
+DSB NF estimate, model, dB             5.88   5.10     7.63    4.76     6.26
+S11 at 2.44 GHz, model, dB             -22.3  -21.9    -23.0   -16.0    -21.4
+Supply current, model, mA              11.8   9.9      10.7    12.9     14.1
+Commutation gain c                     0.619  0.593    0.622   0.610    0.602
+=====================================  =====  =======  ======  =======  ======
+
+The model reads 0.1 to 0.5 dB above the whole circuit. The quad's
+commutation is taken from its own transient with the LO running, because
+the share of the LO period with both gates above vdd/2 does not predict
+it. At ss_cold that share is 40 % while c stays at 0.59. IIP3 meets the
+specification's stretch limit of -8 dBm at every corner. It is a model
+figure fitted from static compression steps, so it carries no memory of
+the bias networks and no LO-driven clipping of the quad.
+
+The planted range fault (the range line through a kit inverter in the
+analog level) moves the model as it moves the circuit. On a copy with the
+patch applied, the model bench at tt gave a model maximum gain of
+23.58 dB against 35.61 dB without it, and the whole circuit 23.20 dB
+against 35.20 dB, because the fitted VGA transconductances of the two
+ranges swap. The model's IIP3 then falls to -14.7 dBm.
+
+16. Blocks
 ----------
 
 The leaf cells are xschem schematics, and each device carries the reason for
@@ -376,15 +589,14 @@ bias          reference diode on the pin, 150 uA pMOS master, CG, CS,
 L_in is 8.2 nH with 15.7 ohm in series (Q 8 at 2.44 GHz) in the upper level,
 because the kit has no inductor model.
 
-14. Status
+17. Status
 ----------
 
-The core is drawn and extracted, and every row above is met with it. The
-Verilog-A model, the sequencer's own testbench, reset test and flow, and
-the logic fault are not built yet, so model_agreement, the logic and flow
-rows and the IIP3 stretch row stand in signoff/pending.
+Every block is built, the core is drawn and extracted, and every row of
+the specification and of the project is met at every corner with it. The
+open items, if any, stand in signoff/pending.
 
-15. References
+18. References
 --------------
 
 The architecture follows the noise-canceling mixer with current bleeding and

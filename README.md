@@ -32,22 +32,27 @@ enable. It turns a single-ended 50 ohm input at 2.44 GHz into a differential
 The table below gives the specification's rows at the typical corner and at
 the worst of the five corners, from `signoff run signoff/algmix.toml`, the
 run that CI makes. Every figure is from ngspice with algmix_core extracted
-from its layout (wire capacitance) and the other blocks as schematics. The
-model is not built yet, so no figure comes from it. The datasheet,
-doc/datasheet.rst, has every corner.
+from its layout (wire capacitance) and the other blocks as schematics,
+except the model rows, which come from the Verilog-A model fitted at each
+corner, and the sequencer rows, which come from its RTL in Icarus. The
+datasheet, doc/datasheet.rst, has every corner.
 
 | Row (bench) | Limit | tt | Worst corner |
 |---|---|---|---|
 | Conversion gain, high range, max (conversion) | >= 16 dB | 35.2 dB | 30.1 dB (ss_hot) |
-| Gain span, high range (conversion) | >= 12 dB | 21.5 dB | 18.4 dB (ss_hot) |
-| Input P1dB, low range, min gain (compression) | >= -16 dBm | -9.8 dBm | -10.7 dBm (ss_cold, ff_cold) |
-| DSB NF estimate, high range, max gain (noise) | <= 8 dB | 5.90 dB | 7.65 dB (ss_hot) |
+| Gain span, high range (conversion) | >= 12 dB | 21.5 dB | 18.3 dB (ss_hot) |
+| Input P1dB, low range, min gain (compression) | >= -16 dBm | -10.0 dBm | -11.1 dBm (ss_cold) |
+| DSB NF estimate, high range, max gain (noise) | <= 8 dB | 5.89 dB | 7.65 dB (ss_hot) |
 | S11, 2.40 to 2.4835 GHz (match) | <= -8 dB | -21.4 dB | -15.8 dB (ff_cold) |
 | Wake-up, enable to gain within 1 dB (wake) | <= 200 ns | 128.6 ns | 130.4 ns (ss_cold, ss_hot) |
-| Supply current with LO buffer (conversion) | <= 13 mA at tt | 11.8 mA | |
+| Supply current with LO buffer (conversion) | <= 13 mA at tt | 11.8 mA |  |
 | Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 35.3 dB | 30.2 dB (ss_hot) |
-| Ready after the gain has settled (wake) | >= 0 ns | 26.4 ns | 24.5 ns (ff_cold) |
-| Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot | | 1.12 uA (ff_hot) |
+| Ready after the gain has settled (wake) | >= 0 ns | 24.6 ns | 24.5 ns (ff_cold, ff_hot) |
+| Model against transistors, max gain (model) | <= 1 dB | 0.41 dB | 0.48 dB (ss_hot) |
+| IIP3, low range, min gain (model, stretch) | >= -8 dBm | -2.1 dBm | -3.9 dBm (ss_cold) |
+| Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot |  | 1.12 uA (ff_hot) |
+| Sequencer testbench, failed checks (logic) | 0 | 0 |  |
+| Sequencer reset test, unknown outputs (logic) | 0 | 0 |  |
 
 The noise figure is an estimate from .noise with the quad held in each static
 LO state, referred through the commutation gain, because ngspice has no
@@ -65,8 +70,8 @@ mirrored, so both LO phases, both switch pairs and both outputs share one
 centroid, with a dummy at each end and one tap ring round the row.
 signoff/algmix_core.toml judges the core alone: zero DRC errors in KLayout
 and in Magic's full rules, an LVS match, and its own row (S11 of the
-extracted core with L_in, replica bias and mixer-like loads, at most
--10 dB, -15.4 dB worst at ff_cold). `make layout-plot` draws the picture
+extracted core with L_in, the bias cell and the mixer load, at most
+-10 dB, -15.8 dB worst at ff_cold). `make layout-plot` draws the picture
 below.
 
 ![algmix_core layout](doc/algmix_core_layout.png)
@@ -87,15 +92,20 @@ make main     # whole circuit at the typical corner, prints the results table
 bash .ci/run  # installs what it uses, then the test target: build, pytest, signoff run
 ```
 
-On this machine's 8 cores `bash .ci/run` takes about 70 minutes on a clean
-clone (69 min 14 s, 446 CPU minutes), well over the 30 minutes aimed at:
-the wake bench with the sequencer (17 to 40 CPU minutes a corner) and the
-eight mismatch samples of compression (about 13 CPU minutes each) take most
-of it. `make test` is the test command that CI runs: it netlists the xschem cells,
-draws the core, compiles the sequencer, runs the measurement tests and runs
-`signoff run` on every configuration in signoff/. `make crossings` runs each
-block's shortest bench at the crossings of the operating range, outside CI. `signoff sim signoff/algmix.toml BENCH
---corner tt` runs one bench at one corner while designing.
+`make main` runs its five benches side by side (`signoff sim` with -j 5).
+On this machine's 8 cores it took @@MAIN@@ s, set by the wake bench alone
+(@@WAKE@@ s), where its five ngspice runs take @@SEQ@@ s one after the
+other. `make test` is the test command that CI runs: it netlists the
+xschem cells, draws the core, compiles the sequencer and the model, runs
+the measurement tests and runs `signoff run` on every configuration in
+signoff/, printing the time of each configuration and signoff's own time
+for each check. The sign-off run of signoff/algmix.toml took 24 min on 8
+cores while other simulations shared the machine. `make plots` runs the
+datasheet curves and `make crossings` each block's shortest bench at the
+crossings of the operating range, both outside CI. `make gatelevel` runs
+the routed sequencer at transistor level in the wake bench at ss_cold,
+also outside CI. `signoff sim signoff/algmix.toml BENCH --corner tt` runs
+one bench at one corner while designing.
 
 ## Layout of the repository
 
@@ -103,16 +113,20 @@ block's shortest bench at the crossings of the operating range, outside CI. `sig
 |---|---|
 | xschem/ | leaf cells: algmix_core, mixer_load, vga, lo_buffer, bias |
 | layout/ | the Magic Tcl script that draws algmix_core |
-| spice/ | upper levels: algmix_analog (leaves, L_in, wire loads) and algmix (with sequencer and kit buffers) |
+| spice/ | upper levels: algmix_analog (leaves, L_in, wire loads), algmix (kit buffers, clock gate and sequencer) and sequencer_rtl (the RTL through d_cosim) |
 | rtl/ | the sequencer in SystemVerilog |
+| tb/ | the sequencer's testbench, reference model and reset test, and their runner |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints and runner |
+| gatelevel/ | configuration of the transistor-level run of the routed sequencer |
+| model/ | the Verilog-A model of the macro |
 | benches/ | ngspice decks, one for each bench |
-| measure/ | measurements that a deck cannot make itself, with tests in tests/ |
+| measure/ | measurements that a deck cannot make itself and the model fit, with tests in tests/ |
 | signoff/ | configurations (whole circuit, drawn core), the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, for `make crossings` |
 | doc/ | datasheet, design review, design notes, plots and their generator |
 
 ## Status
 
-The Verilog-A model, the sequencer's testbench, reset test and flow, and the
-logic fault are not built yet. signoff/pending lists them with every row that
-waits for them.
+Every block is built and every row of the specification and of the project
+is met at every corner with the core extracted. signoff/pending lists what
+is still open.
