@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings clean
+.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings flow gatelevel clean
 
 all: netlist
 
@@ -108,6 +108,28 @@ crossings: netlist
 	signoff sim crossings/algmix.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	    --samples 0 --out build/crossings -j $(JOBS)
 	@cat build/crossings/spec/table.md
+
+# ----------------------------------------------------------------------
+# Sequencer flow and gate-level wake, outside CI
+# ----------------------------------------------------------------------
+# The wake deck is derived at build time, so it follows benches/wake.sp.
+# The RTL include gives way to the routed netlist in kit cells, and the
+# other relative includes are made to count from build/gatelevel.
+
+FLOW_NETLIST := build/flow/results/sky130hd/sequencer/base/6_final.v
+
+flow:
+	$(PYTHON) -m flow.run
+
+gatelevel: netlist flow
+	@mkdir -p build/gatelevel
+	$(PYTHON) -m flow.netlist_to_spice $(FLOW_NETLIST) build/gatelevel/sequencer.spice
+	sed -e 's#^\.include \.\./spice/sequencer_rtl\.spice$$#.include sequencer.spice#' \
+	    -e '/^\.include sequencer\.spice$$/!s#^\.include \([^/$$]\)#.include ../../benches/\1#' \
+	    benches/wake.sp > build/gatelevel/wake.sp
+	@grep -q '^\.include sequencer\.spice$$' build/gatelevel/wake.sp \
+	    || { echo "gatelevel: benches/wake.sp does not include ../spice/sequencer_rtl.spice"; exit 1; }
+	signoff sim gatelevel/algmix.toml wake_gates --corner ss_cold --out build/gatelevel/run
 
 # datasheet curves from the runs that main leaves
 plots: main
