@@ -94,8 +94,8 @@ Line kick after en, mV             48.7   39.8     49.3    48.8     58.3
 The kit mirror delivers at least 98.8% of 20 uA. The line settles within
 1 mV before the earliest fast-charge release (94 ns) with up to 5 pF of
 line capacitance, which is the supported value: the row ref_settling_5p
-holds it at every corner (85.9 ns worst, at ff_hot). In the run
-before the core was drawn, 5.3 pF failed at ff_hot (94.5 ns). The lead time is
+holds it at every corner (85.9 ns worst, at ff_hot). A run with
+5.3 pF, outside CI, failed at ff_hot (94.5 ns). The lead time is
 175 ns at 2 pF and 314 ns at 5 pF, worst over the corners. In
 power-down the reference draws 20.1 uA from the platform's supply at
 ff_hot, none of it from vdd. A wake with the reference started together
@@ -168,7 +168,9 @@ over eight fixed-seed mismatch samples at tt runs from -34.9 to
 -28.0 dBV. The NF estimate at ss_hot is 7.46 dB on the schematic and
 7.65 dB with the core extracted, so the layout costs 0.19 dB there
 and leaves 0.35 dB to the row. The sequencer rows (section 14) are
-met: no failed check in its testbench and no unknown output after reset.
+met: no failed check in its testbench, no unknown output after reset, and
+a routed block with 4.91 ns of setup and 0.093 ns of hold slack and no
+violation.
 
 6. Noise
 --------
@@ -316,9 +318,9 @@ Low range              1.5         23.3          1.8             20.3
 
 The input P1dB is taken in the low range at vctl 0 from one transient with
 six RF steps of -30, -20, -15, -12, -9 and -6 dBm, each settled for 5.5 ns
-and read over the next two IF periods at 140 MHz. The gain collapses above
-the 1 dB point, where the quad and the VGA input both clip. The curves
-below are from the tt run of `make main` (-9.9 dBm) and an ff_cold run of
+and read over the next two IF periods at 140 MHz. Beyond the 1 dB point
+the gain falls steeply, by 6.5 dB at -6 dBm at tt. The curves
+below are from the tt run of `make main` (-10.0 dBm) and an ff_cold run of
 `make plots` (-10.8 dBm).
 
 .. image:: compression.png
@@ -462,7 +464,90 @@ planted count_short fault, a count one cycle short, gives 1752 failed
 checks (a copy with the patch applied, `signoff sim signoff/algmix.toml
 logic`), and signoff's fault check catches it in every sign-off run.
 
-@@FLOW@@
+14.2 Place and route
+~~~~~~~~~~~~~~~~~~~~
+
+The sequencer is placed and routed by the stock OpenROAD flow of the PDK
+(OpenROAD-flow-scripts, platform sky130hd) from its RTL, by the runner in
+flow/, and timed at a slow and a fast corner of the sky130_fd_sc_hd cells
+with the parasitics that the flow extracts from the routed block. The
+bench flow runs it in CI. Every figure below is from the routed block, in
+the run `signoff sim signoff/algmix.toml flow`, which took under 2 minutes
+on two cores.
+
+The flow settings are as follows.
+
+===========================  ===================================================
+Setting                      Value
+===========================  ===================================================
+Slow corner                  ss, -40 C, 1.60 V (slower than ss at 100 C)
+Fast corner                  ff, -40 C, 1.95 V (the kit has no 1.98 V view)
+Clock                        31.25 ns, 0.2 ns uncertainty
+Derate                       0.95 early, 1.05 late
+fc, ready                    6.25 ns before the next edge, 5 fF each
+en, rst_n                    asynchronous, 6.25 ns to the flops, no hold check
+Die                          50 x 50 um, core inset 5 um
+Placement density            0.60
+Hold repair margin           0.10 ns
+===========================  ===================================================
+
+The worst slack at each corner is given below, derated.
+
+=========  ===============  ==============
+Corner     Setup slack, ns  Hold slack, ns
+=========  ===============  ==============
+slow       4.91             0.78
+fast       5.85             0.093
+=========  ===============  ==============
+
+The worst setup path is the bound from en to fc, and the clocked paths
+have at least 22 ns of setup slack at the slow corner. The worst hold path
+is the count feedback at the fast corner. Because the fast view is at
+1.95 V, the hold slack at 1.98 V is a little smaller than shown. Hold
+repair placed a delay cell between the two synchroniser flops, which takes
+a little of the synchroniser's resolution time, of which a 31.25 ns period
+leaves ample.
+
+The block has the size and cells listed below.
+
+==========================  ==========================================
+Item                        Value
+==========================  ==========================================
+Die area                    2500 um2
+Core area                   1506 um2
+Cell area                   354.1 um2 (23.6 % of the core)
+Cells                       40: 6 flops, 8 gates, 3 clock buffers,
+                            4 port buffers, 3 hold buffers, 16 taps
+Fill cells                  161
+Routing DRC violations      0
+Antenna violations          0
+==========================  ==========================================
+
+14.3 Routed netlist in the wake bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The routed netlist was also simulated in place of the RTL in the wake
+bench at ss_cold, outside CI, by `make gatelevel`. The sequencer is made
+of the kit's cell netlists at transistor level, without the routed wire
+capacitance. The core is extracted and the other blocks are schematics.
+Both runs use gatelevel/algmix.toml, whose 1 nA current tolerance the kit
+flops need at clock edges (design notes, section 5.11). The table compares
+the two runs.
+
+=================================  ==========  ===============  ========
+Figure (wake, ss_cold)             RTL         Routed netlist   Limit
+=================================  ==========  ===============  ========
+Wake-up, ns                        130.4       130.4            <= 200
+First wake, ns                     98.2        101.8
+Ready after settling, ns           25.4        25.5             >= 0
+Gain after wake-up, dB             36.4        36.4             >= 16
+=================================  ==========  ===============  ========
+
+The routed netlist releases fc a few ns later than the RTL, so the first
+wake settles one step of the settling search later. The RTL figures are
+from `signoff sim gatelevel/algmix.toml wake --corner ss_cold`, and the
+routed-netlist figures from `make gatelevel`, which took 13 minutes.
+
 15. Behavioural model
 ---------------------
 

@@ -311,6 +311,19 @@ extracted.
    It is set in the transient decks alone, where it gave the same figures
    as the default solver 14% sooner (conversion, tt: 79 against 92 s).
 
+5.11 Kit flops at a clock breakpoint
+   With the routed sequencer as kit cells in the wake bench, ngspice
+   stopped with "timestep too small" at a clock edge (51.5 ns on the
+   610 ns bench, 67.5 ns on the 364 ns one, ss_cold), and a single
+   dfrtp_1 did the same. After a run of 8 ps steps the step ends about
+   1.8e-21 s short of the breakpoint, just beyond ngspice's snap, and the
+   clipped step fails Newton at the default current tolerance of 1 pA.
+   Gear, cshunt, rshunt, chgtol, trtol and minbreak did not help. The
+   gate-level configuration sets abstol to 1 nA, far below the macro's
+   bias currents, and the RTL run at ss_cold with that tolerance gave the
+   same gain as with the default (36.476 against 36.477 dB). It is a
+   tolerance that passed every deck tried, not a guarantee.
+
 6. Core layout
 --------------
 

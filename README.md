@@ -34,8 +34,10 @@ the worst of the five corners, from `signoff run signoff/algmix.toml`, the
 run that CI makes. Every figure is from ngspice with algmix_core extracted
 from its layout (wire capacitance) and the other blocks as schematics,
 except the model rows, which come from the Verilog-A model fitted at each
-corner, and the sequencer rows, which come from its RTL in Icarus. The
-datasheet, doc/datasheet.rst, has every corner.
+corner, and the sequencer rows, which come from its RTL in Icarus and from
+its routed block in the OpenROAD flow. The flow rows are from the flow
+bench run on its own (`signoff sim signoff/algmix.toml flow`), which was
+built after that run. The datasheet, doc/datasheet.rst, has every corner.
 
 | Row (bench) | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -53,6 +55,9 @@ datasheet, doc/datasheet.rst, has every corner.
 | Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot |  | 1.12 uA (ff_hot) |
 | Sequencer testbench, failed checks (logic) | 0 | 0 |  |
 | Sequencer reset test, unknown outputs (logic) | 0 | 0 |  |
+| Sequencer setup slack, 5% derate (flow) | >= 0 ns | | 4.91 ns (slow) |
+| Sequencer hold slack, 5% derate (flow) | >= 0 ns | | 0.093 ns (fast) |
+| Sequencer routing and antenna violations (flow) | 0 | | 0 |
 
 The noise figure is an estimate from .noise with the quad held in each static
 LO state, referred through the commutation gain, because ngspice has no
@@ -93,8 +98,8 @@ bash .ci/run  # installs what it uses, then the test target: build, pytest, sign
 ```
 
 `make main` runs its five benches side by side (`signoff sim` with -j 5).
-On this machine's 8 cores it took @@MAIN@@ s, set by the wake bench alone
-(@@WAKE@@ s), where its five ngspice runs take @@SEQ@@ s one after the
+On this machine's 8 cores it took 311 s, set by the wake bench alone
+(308 s), where its five ngspice runs take 446 s one after the
 other. `make test` is the test command that CI runs: it netlists the
 xschem cells, draws the core, compiles the sequencer and the model, runs
 the measurement tests and runs `signoff run` on every configuration in
