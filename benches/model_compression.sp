@@ -47,7 +47,9 @@ vifamp   if_amp  0  pwl(0 0.1m {tif} 0.1m {tif+10p} 0.5m {2*tif} 0.5m {2*tif+10p
 +                       {5*tif} 1.7m {5*tif+10p} 0.1m {6*tif} 0.1m {6*tif+10p} 0.5m
 +                       {7*tif} 0.5m {7*tif+10p} 0.9m {8*tif} 0.9m {8*tif+10p} 1.3m
 +                       {9*tif} 1.3m {9*tif+10p} 1.7m)
-vrange   range   0  pwl(0 0 {5*tif} 0 {5*tif+10p} {vdd})
+* range through 50 ohm with a 0.5 ns edge, as from a kit buffer
+vrange   range_src 0  pwl(0 0 {5*tif} 0 {5*tif+0.5n} {vdd})
+rrange   range_src range 50
 vrfon    rf_on   0  1
 vifon    if_on   0  0
 

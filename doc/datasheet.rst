@@ -95,7 +95,7 @@ The kit mirror delivers at least 98.8% of 20 uA. The line settles within
 1 mV before the earliest fast-charge release (94 ns) with up to 5 pF of
 line capacitance, which is the supported value: the row ref_settling_5p
 holds it at every corner (85.9 ns worst, at ff_hot). A run with
-5.3 pF, outside CI, failed at ff_hot (94.5 ns). The lead time is
+5.3 pF on the schematic, outside CI, failed at ff_hot (94.5 ns). The lead time is
 175 ns at 2 pF and 314 ns at 5 pF, worst over the corners. In
 power-down the reference draws 20.1 uA from the platform's supply at
 ff_hot, none of it from vdd. A wake with the reference started together

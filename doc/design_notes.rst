@@ -7,7 +7,7 @@ algmix design notes
 
 Each entry is a failure met while the blocks were designed, with its cause
 and the fix now in the design. Figures are from schematic simulation at the
-corner named, except in sections 6 and 7, which give figures with the core
+corner named, except in sections 6 to 8, which give figures with the core
 extracted.
 
 1. Transconductor and quad
@@ -324,6 +324,21 @@ extracted.
    same gain as with the default (36.476 against 36.477 dB). It is a
    tolerance that passed every deck tried, not a guarantee.
 
+5.12 Unknown flops at time zero in the gated sequencer
+   With rst_n and en both low from time zero and no change on either, the
+   RTL behind the kit clock gate's functional model never cleared its
+   flops in Icarus, because an asynchronous clear acts on an edge in
+   simulation, so fc went unknown at the first wake. In silicon the clear
+   acts on the level. The testbench and the reset test start en and
+   rst_n unknown and drive them low at 1 ns, and the reset test fails on
+   any unknown output after that.
+
+5.13 Array arguments in Icarus tasks
+   Folding the testbench's two pulse-sweep cases into one task with
+   unpacked array arguments, given as assignment patterns, made vvp
+   (Icarus 13) crash with signal 11, and the logic bench failed on it as
+   it should. The two cases stay as separate tasks with local arrays.
+
 6. Core layout
 --------------
 
@@ -399,3 +414,16 @@ extracted.
    moved from 35.235 to 35.238 dB and the input P1dB from -9.83 to
    -9.90 dBm, and the runs took 88 s in place of 222 s and 215 s in
    place of 702 s (both on a loaded machine).
+
+8. Behavioural model
+--------------------
+
+8.1 Commutation from the LO overlap
+   A commutation gain taken from the share of the LO period with both
+   quad gates above vdd/2 put the model's maximum gain 2.3 dB below the
+   whole circuit at ss_cold, where that share is about 40%. The quad
+   keeps switching the current through that overlap, so the share does
+   not predict the loss. The model bench now pushes a 2.44 GHz current
+   into node_a and out of node_b with the LO running, compares the IF
+   current with that of the held quad, and takes c from the ratio (0.59
+   to 0.62 over the corners), which brings the error under 0.5 dB.

@@ -61,22 +61,23 @@ def metrics(path, keys):
     return found
 
 
+def listed_count(path, pattern, what):
+    """Entries of a report that lists only violations, one line each."""
+    text = read_text(path)
+    count = len(re.findall(pattern, text, re.MULTILINE))
+    if text.strip() and count == 0:
+        raise FlowError(f"{path} lists no {what} in a form that can be read")
+    return count
+
+
 def drc_count(path):
     """Violations listed in the detailed router's DRC report."""
-    text = read_text(path)
-    count = len(re.findall(r"^violation type:", text, re.MULTILINE))
-    if text.strip() and count == 0:
-        raise FlowError(f"{path} lists no violation in a form that can be read")
-    return count
+    return listed_count(path, r"^violation type:", "violation")
 
 
 def antenna_count(path):
     """Nets listed in the antenna checker's report, which holds only violators."""
-    text = read_text(path)
-    count = len(re.findall(r"^\s*Net:", text, re.MULTILINE))
-    if text.strip() and count == 0:
-        raise FlowError(f"{path} lists no net in a form that can be read")
-    return count
+    return listed_count(path, r"^\s*Net:", "net")
 
 
 def corner_slacks(text, corners=CORNERS):

@@ -76,8 +76,8 @@ centroid, with a dummy at each end and one tap ring round the row.
 signoff/algmix_core.toml judges the core alone: zero DRC errors in KLayout
 and in Magic's full rules, an LVS match, and its own row (S11 of the
 extracted core with L_in, the bias cell and the mixer load, at most
--10 dB, -15.8 dB worst at ff_cold). `make layout-plot` draws the picture
-below.
+-10 dB, -15.8 dB worst at ff_cold in `signoff run
+signoff/algmix_core.toml`). `make layout-plot` draws the picture below.
 
 ![algmix_core layout](doc/algmix_core_layout.png)
 
