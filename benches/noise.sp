@@ -7,7 +7,8 @@ algmix DSB noise figure estimate, quad held static
 * at the mixer output. The IF chain (VGA and mixer loads) is read at
 * 140 MHz on its own copy, driven by a current at the mixer output, and
 * referred back through the static transconductance. measure.noise
-* combines the five runs as F_DSB = 1 + (F_static - 1) / (8 / pi^2).
+* refers the static noise factor through the commutation gain c that
+* this deck measures at its own corner, F_DSB = 1 + (F_static - 1) / 2c^2.
 
 .include ../spice/algmix_analog.spice
 .include platform_iref.spice
@@ -17,25 +18,28 @@ algmix DSB noise figure estimate, quad held static
 vsup     vdd     0  {vdd}
 ven      en      0  {vdd}
 vfc      fc      0  0
-vhold    lo_hold 0  {vdd}
 vhigh    high    0  {vdd}
 vlow     low     0  0
 vctl     vctl    0  {vdd}
 vrange   range   0  {vdd}
-vlop     lo_in_p 0  0
-vlon     lo_in_n 0  0
 
 * ----------------------------------------------------------------------
 * Whole circuit in each held state
 * ----------------------------------------------------------------------
 * The source resistors are noiseless, so inoise holds every other
-* source and F = 1 + inoise^2 / (4 k 290 K 50 ohm).
+* source and F = 1 + inoise^2 / (4 k 290 K 50 ohm). Copy a runs its LO
+* for the commutation gain first, then is held for the noise runs.
 
 xref_a   iref_a  platform_iref
 vrf_a    rf_src_a 0 dc 0 ac 1
 rrf_a    rf_src_a rf_dc_a 50 noisy=0
 cdc_a    rf_dc_a  rf_in_a 100p
-xa vdd 0 rf_in_a lo_in_p lo_in_n lo_hold high vctl range iref_a en fc if_p_a if_n_a algmix_analog
+vlop_a   lop_src_a 0 sin(0 0.4 2.30g)
+vlon_a   lon_src_a 0 sin(0 -0.4 2.30g)
+rlop_a   lop_src_a lo_in_p_a 50
+rlon_a   lon_src_a lo_in_n_a 50
+vhold_a  lo_hold_a 0 0
+xa vdd 0 rf_in_a lo_in_p_a lo_in_n_a lo_hold_a high vctl range iref_a en fc if_p_a if_n_a algmix_analog
 rload_a  if_p_a  if_n_a 2k
 cload_a  if_p_a  if_n_a 0.5p
 
@@ -43,9 +47,26 @@ xref_b   iref_b  platform_iref
 vrf_b    rf_src_b 0 dc 0 ac 1
 rrf_b    rf_src_b rf_dc_b 50 noisy=0
 cdc_b    rf_dc_b  rf_in_b 100p
-xb vdd 0 rf_in_b lo_in_p lo_in_n lo_hold low vctl range iref_b en fc if_p_b if_n_b algmix_analog
+vlop_b   lo_in_p_b 0 0
+vlon_b   lo_in_n_b 0 0
+vhold_b  lo_hold_b 0 {vdd}
+xb vdd 0 rf_in_b lo_in_p_b lo_in_n_b lo_hold_b low vctl range iref_b en fc if_p_b if_n_b algmix_analog
 rload_b  if_p_b  if_n_b 2k
 cload_b  if_p_b  if_n_b 0.5p
+
+* ----------------------------------------------------------------------
+* Quad drive for the commutation gain
+* ----------------------------------------------------------------------
+* A top-level node named after a flattened net joins that net, so the
+* sources reach the quad's sources and outputs, which have no port.
+* bquad pushes 50 uA at 2.44 GHz through the running quad, iquad and
+* iload carry the AC into the held quad and into its load. All are
+* noiseless and zero at the operating point.
+
+bdrive   quad_drive 0  v=50u*sin(2*pi*2.44e9*time)
+bquad    xa.node_b xa.node_a i=v(quad_drive)
+iquad    xa.node_b xa.node_a dc 0 ac 0
+iload    xa.mix_n  xa.mix_p  dc 0 ac 0
 
 * ----------------------------------------------------------------------
 * IF chain alone
@@ -67,7 +88,42 @@ cgc      vb_cg_c 0  1p
 cgs      vb_cs_c 0  1p
 
 * ----------------------------------------------------------------------
-* Analyses, in the order measure.noise reads them
+* Commutation gain
+* ----------------------------------------------------------------------
+* ngspice runs this block before the dot analyses, and what it alters
+* stays altered. The LO buffer squares from its first cycle, so
+* measure.noise reads the last IF period of the 9.5 ns run. Copy a is
+* then held with lo_p high, with the RF source's AC off, for the held
+* quad's transfer at 2.44 GHz and its load at both frequencies.
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 9.5n 0 4p
+wrdata noise_quad.dat v(quad_drive) v(xa.mix_p) v(xa.mix_n)
+let supply = v(vdd)[0]
+alter vhold_a dc = $&supply
+alter vrf_a acmag = 0
+alter iquad acmag = 1
+ac lin 1 2.44g 2.44g
+let quad_re = real(v(xa.mix_p) - v(xa.mix_n))
+let quad_im = imag(v(xa.mix_p) - v(xa.mix_n))
+echo "quad $&quad_re $&quad_im"
+alter iquad acmag = 0
+alter iload acmag = 1
+ac lin 1 2.44g 2.44g
+let load_re = real(v(xa.mix_p) - v(xa.mix_n))
+let load_im = imag(v(xa.mix_p) - v(xa.mix_n))
+echo "load 2.44e9 $&load_re $&load_im"
+ac lin 1 140meg 140meg
+let load_re = real(v(xa.mix_p) - v(xa.mix_n))
+let load_im = imag(v(xa.mix_p) - v(xa.mix_n))
+echo "load 1.4e8 $&load_re $&load_im"
+alter iload acmag = 0
+.endc
+
+* ----------------------------------------------------------------------
+* Noise runs, in the order measure.noise reads them
 * ----------------------------------------------------------------------
 
 .noise v(xa.mix_p, xa.mix_n) vrf_a dec 1 2.44g 2.44g

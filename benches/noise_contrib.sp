@@ -2,7 +2,7 @@ algmix noise contributions by device, quad held static
 * ======================================================================
 * noise_contrib.sp: per-device noise for the NF breakdown
 * ======================================================================
-* The circuit and the five analyses are those of noise.sp. The
+* The circuit and the analyses are those of noise.sp. The
 * contributions are written as ASCII raw files and measure.noise_contrib
 * groups them by block. A .print table cuts vector names to 15
 * characters, so the analyses run from the control block, each followed
@@ -15,13 +15,10 @@ algmix noise contributions by device, quad held static
 vsup     vdd     0  {vdd}
 ven      en      0  {vdd}
 vfc      fc      0  0
-vhold    lo_hold 0  {vdd}
 vhigh    high    0  {vdd}
 vlow     low     0  0
 vctl     vctl    0  {vdd}
 vrange   range   0  {vdd}
-vlop     lo_in_p 0  0
-vlon     lo_in_n 0  0
 
 * ----------------------------------------------------------------------
 * Whole circuit in each held state
@@ -31,7 +28,12 @@ iref_a   vdd     iref_a 20u
 vrf_a    rf_src_a 0 dc 0 ac 1
 rrf_a    rf_src_a rf_dc_a 50 noisy=0
 cdc_a    rf_dc_a  rf_in_a 100p
-xa vdd 0 rf_in_a lo_in_p lo_in_n lo_hold high vctl range iref_a en fc if_p_a if_n_a algmix_analog
+vlop_a   lop_src_a 0 sin(0 0.4 2.30g)
+vlon_a   lon_src_a 0 sin(0 -0.4 2.30g)
+rlop_a   lop_src_a lo_in_p_a 50
+rlon_a   lon_src_a lo_in_n_a 50
+vhold_a  lo_hold_a 0 0
+xa vdd 0 rf_in_a lo_in_p_a lo_in_n_a lo_hold_a high vctl range iref_a en fc if_p_a if_n_a algmix_analog
 rload_a  if_p_a  if_n_a 2k
 cload_a  if_p_a  if_n_a 0.5p
 
@@ -39,9 +41,21 @@ iref_b   vdd     iref_b 20u
 vrf_b    rf_src_b 0 dc 0 ac 1
 rrf_b    rf_src_b rf_dc_b 50 noisy=0
 cdc_b    rf_dc_b  rf_in_b 100p
-xb vdd 0 rf_in_b lo_in_p lo_in_n lo_hold low vctl range iref_b en fc if_p_b if_n_b algmix_analog
+vlop_b   lo_in_p_b 0 0
+vlon_b   lo_in_n_b 0 0
+vhold_b  lo_hold_b 0 {vdd}
+xb vdd 0 rf_in_b lo_in_p_b lo_in_n_b lo_hold_b low vctl range iref_b en fc if_p_b if_n_b algmix_analog
 rload_b  if_p_b  if_n_b 2k
 cload_b  if_p_b  if_n_b 0.5p
+
+* ----------------------------------------------------------------------
+* Quad drive for the commutation gain, as in noise.sp
+* ----------------------------------------------------------------------
+
+bdrive   quad_drive 0  v=50u*sin(2*pi*2.44e9*time)
+bquad    xa.node_b xa.node_a i=v(quad_drive)
+iquad    xa.node_b xa.node_a dc 0 ac 0
+iload    xa.mix_n  xa.mix_p  dc 0 ac 0
 
 * ----------------------------------------------------------------------
 * IF chain alone
@@ -67,6 +81,29 @@ cgs      vb_cs_c 0  1p
 * point, which is what puts each generator into the plot.
 
 .control
+set wr_singlescale
+set wr_vecnames
+tran 2p 9.5n 0 4p
+wrdata noise_quad.dat v(quad_drive) v(xa.mix_p) v(xa.mix_n)
+let supply = v(vdd)[0]
+alter vhold_a dc = $&supply
+alter vrf_a acmag = 0
+alter iquad acmag = 1
+ac lin 1 2.44g 2.44g
+let quad_re = real(v(xa.mix_p) - v(xa.mix_n))
+let quad_im = imag(v(xa.mix_p) - v(xa.mix_n))
+echo "quad $&quad_re $&quad_im"
+alter iquad acmag = 0
+alter iload acmag = 1
+ac lin 1 2.44g 2.44g
+let load_re = real(v(xa.mix_p) - v(xa.mix_n))
+let load_im = imag(v(xa.mix_p) - v(xa.mix_n))
+echo "load 2.44e9 $&load_re $&load_im"
+ac lin 1 140meg 140meg
+let load_re = real(v(xa.mix_p) - v(xa.mix_n))
+let load_im = imag(v(xa.mix_p) - v(xa.mix_n))
+echo "load 1.4e8 $&load_re $&load_im"
+alter iload acmag = 0
 set filetype=ascii
 noise v(xa.mix_p, xa.mix_n) vrf_a dec 1 2.44g 2.44g 1
 write static_high.raw all

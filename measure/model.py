@@ -220,7 +220,7 @@ def parameters(static, chain, quad, limits):
     g_fix, k_tri, v_on, v_soft = fit.fit_output_conductance([point[0] for point in high], [y.real for y in admittance_out])
     c_out = max(admittance_out[-1].imag, 0.0) / (2 * math.pi * fit.IF_HZ)
 
-    factors = noise.nf_dsb(static_noise, *chain_noise)
+    factors = noise.nf_dsb(static_noise, *chain_noise, commutation)
     return {
         "f_if": fit.IF_HZ,
         "g_in": admittance.real, "b_in": admittance.imag,

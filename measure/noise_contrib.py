@@ -7,6 +7,8 @@
 # through the static transconductance, less what the chain already shows
 # at the mixer output. Shares are of the added noise (F - 1) of the worse
 # LO state, and a block's dB is the NF that would be lost without it.
+# The static terms are referred through the commutation gain that the
+# deck measures, as in measure.noise.
 
 import argparse
 import math
@@ -15,8 +17,8 @@ import pathlib
 import re
 import sys
 
-from . import runlog
-from .noise import BOLTZMANN, DSB_WEIGHT, SOURCE_OHMS, T0
+from . import noise, runlog
+from .noise import BOLTZMANN, SOURCE_OHMS, T0
 
 RUNS = {
     "static_high": 2.44e9,
@@ -117,8 +119,9 @@ def gain(values):
     return values["onoise_spectrum"] / values["inoise_spectrum"]
 
 
-def contributions(static_runs, chain_if, chain_mix, chain_rf):
+def contributions(static_runs, chain_if, chain_mix, chain_rf, commutation):
     """Per state, each block's part of F_DSB - 1; inputs are raw-file values."""
+    weight = noise.dsb_weight(commutation)
     source = 4 * BOLTZMANN * T0 * SOURCE_OHMS
     mix_ohms = gain(chain_rf)
     chain = {}
@@ -133,10 +136,10 @@ def contributions(static_runs, chain_if, chain_mix, chain_rf):
         parts = {}
         for path, density in device_noise(values).items():
             block = block_of(path)
-            parts[block] = parts.get(block, 0.0) + (density / through) ** 2 / source / DSB_WEIGHT
+            parts[block] = parts.get(block, 0.0) + (density / through) ** 2 / source / weight
         for path, current in chain.items():
             block = block_of(path)
-            parts[block] = parts.get(block, 0.0) + current / (source * transconductance ** 2) / DSB_WEIGHT
+            parts[block] = parts.get(block, 0.0) + current / (source * transconductance ** 2) / weight
         states.append(parts)
     return states
 
@@ -155,8 +158,10 @@ def main(argv=None):
             if abs(values.get("frequency", 0) / frequency - 1) > 1e-3:
                 raise runlog.MeasureError(f"{run}.raw is not at {frequency:.4g} Hz")
             runs[run] = values
+        commutation = noise.measured_commutation(runlog.read(pathlib.Path(folder) / "run.log"),
+                                                 pathlib.Path(folder) / "noise_quad.dat")
         states = contributions([runs["static_high"], runs["static_low"]],
-                               runs["chain_if"], runs["chain_mix"], runs["chain_rf"])
+                               runs["chain_if"], runs["chain_mix"], runs["chain_rf"], commutation)
     except (runlog.MeasureError, KeyError) as error:
         print(f"measure.noise_contrib: {error}", file=sys.stderr)
         return 1
@@ -168,6 +173,7 @@ def main(argv=None):
         share = parts.get(block, 0.0)
         runlog.emit(f"{block}_pct", 100 * share / added)
         runlog.emit(f"{block}_db", 10 * math.log10(factor / (factor - share)))
+    runlog.emit("commutation", commutation)
     runlog.emit("nf_dsb_db", 10 * math.log10(factor))
     return 0
 

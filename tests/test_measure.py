@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from measure import compression, loop, noise, noise_contrib, runlog, start, wake
+from measure import model_fit as fit
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -165,12 +166,28 @@ def test_wake_cli_prints_figures(tmp_path, capsys):
 SOURCE = 4 * noise.BOLTZMANN * noise.T0 * noise.SOURCE_OHMS
 
 
-def noise_log(rows):
+def noise_log(rows, held=(0.0, -100.0), loads=((140e6, 500.0, 0.0), (2.44e9, 100.0, 0.0))):
     lines = []
     for frequency, inoise, onoise in rows:
         lines += ["Index   frequency       inoise_spectrum onoise_spectrum",
                   "-" * 40, f"0\t{frequency:e}\t{inoise:e}\t{onoise:e}\t"]
+    if held is not None:
+        lines.append(f"quad {held[0]:g} {held[1]:g}")
+    for frequency, real, imaginary in loads:
+        lines.append(f"load {frequency:g} {real:g} {imaginary:g}")
     return "\n".join(lines) + "\n"
+
+
+def quad_waveforms(path, volts_per_ampere, drive=50e-6):
+    """A running quad: the RF drive, and the IF it makes at the outputs with LO and sum leakage."""
+    time = np.arange(0, 9.5e-9, 2e-12)
+    rf = drive * np.sin(2 * np.pi * 2.44e9 * time)
+    wanted = 0.5 * volts_per_ampere * drive * np.cos(2 * np.pi * 140e6 * time + 0.3)
+    leak = 0.02 * np.sin(2 * np.pi * 2.30e9 * time) + 0.01 * np.cos(2 * np.pi * 4.74e9 * time)
+    data = np.column_stack([time, rf, 0.9 + wanted + leak, 0.9 - wanted + leak])
+    with open(path, "w") as handle:
+        handle.write("time v(quad_drive) v(xa.mix_p) v(xa.mix_n)\n")
+        np.savetxt(handle, data)
 
 
 def test_noise_factor_of_a_known_chain():
@@ -181,9 +198,34 @@ def test_noise_factor_of_a_known_chain():
     chain_mix = (140e6, 1e-12, 1e-10)
     chain_if = (140e6, math.sqrt(1e-24 + SOURCE * gm ** 2), 1e-9)
     chain_rf = (2.44e9, 1.0, 100.0)
-    factors = noise.nf_dsb(static, chain_if, chain_mix, chain_rf)
-    assert factors[0] == pytest.approx(1 + 2 / noise.DSB_WEIGHT, rel=1e-6)
+    square = noise.nf_dsb(static, chain_if, chain_mix, chain_rf, 2 / math.pi)
+    assert square[0] == pytest.approx(1 + 2 / (8 / math.pi ** 2), rel=1e-6)
+    # half the ideal commutation puts four times the added noise on the source
+    half = noise.nf_dsb(static, chain_if, chain_mix, chain_rf, 1 / math.pi)
+    assert half[0] - 1 == pytest.approx(4 * (square[0] - 1), rel=1e-6)
+    assert noise.nf_dsb(static, chain_if, chain_mix, chain_rf, 0.5)[0] == pytest.approx(5.0, rel=1e-6)
 
+
+@pytest.mark.parametrize("commutation", [0.0, -0.5, 1.0, 1.3])
+def test_noise_weight_refuses_a_commutation_outside_0_to_1(commutation):
+    with pytest.raises(runlog.MeasureError):
+        noise.dsb_weight(commutation)
+
+
+def test_switched_transfer_of_a_known_quad(tmp_path):
+    path = tmp_path / "noise_quad.dat"
+    quad_waveforms(path, 300.0)
+    time, (drive, mix_p, mix_n) = fit.waveforms(path, ["v(quad_drive)", "v(xa.mix_p)", "v(xa.mix_n)"])
+    assert noise.switched_transfer(time, drive, mix_p - mix_n) == pytest.approx(300.0, rel=1e-3)
+    # the same IF from twice the drive is half the transfer
+    assert noise.switched_transfer(time, 2 * drive, mix_p - mix_n) == pytest.approx(150.0, rel=1e-3)
+
+
+def test_commutation_takes_each_load_at_its_own_frequency():
+    # 300 V/A into 500 ohm at the IF is 0.6 A/A, and the held quad passes all into 100 ohm at RF
+    assert noise.commutation_gain(300.0, complex(0, -100), complex(500, 0), complex(60, -80)) == pytest.approx(0.6)
+    with pytest.raises(runlog.MeasureError):
+        noise.commutation_gain(300.0, complex(0, -100), complex(60, -80), complex(500, 0))
 
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
@@ -192,18 +234,38 @@ def test_noise_reports_the_worse_state_in_either_order(tmp_path, capsys, order):
     rows += [(140e6, 2e-12, 1e-9), (140e6, 1e-12, 1e-10), (2.44e9, 1.0, 100.0)]
     log = tmp_path / "run.log"
     log.write_text(noise_log(rows))
+    quad_waveforms(tmp_path / "noise_quad.dat", 250.0)
     assert noise.main(["--log", str(log)]) == 0
     figures = runlog.measures(capsys.readouterr().out)
+    assert figures["commutation"] == pytest.approx(0.5, rel=2e-3)
     worst = max(figures["nf_high_db"], figures["nf_low_db"])
     assert figures["nf_dsb_db"] == pytest.approx(worst, abs=1e-4)
-    assert worst > 10 * math.log10(1 + 2 / noise.DSB_WEIGHT)
+    assert worst > 10 * math.log10(1 + 2 / 0.5)
 
 
 def test_noise_fails_on_a_missing_table(tmp_path):
     log = tmp_path / "run.log"
+    quad_waveforms(tmp_path / "noise_quad.dat", 250.0)
     log.write_text(noise_log([(2.44e9, 1e-9, 1e-8)] * 4))
     assert noise.main(["--log", str(log)]) == 1
     assert noise.main(["--log", str(tmp_path / "absent.log")]) == 1
+
+
+@pytest.mark.parametrize("damage", ["no waveforms", "no quad line", "one load", "garbled load"])
+def test_noise_fails_without_its_commutation_inputs(tmp_path, damage):
+    rows = [(2.44e9, 1e-9, 1e-8)] * 2 + [(140e6, 2e-12, 1e-9), (140e6, 1e-12, 1e-10), (2.44e9, 1.0, 100.0)]
+    loads = ((140e6, 500.0, 0.0), (2.44e9, 100.0, 0.0))
+    text = {
+        "no waveforms": noise_log(rows),
+        "no quad line": noise_log(rows, held=None),
+        "one load": noise_log(rows, loads=loads[:1]),
+        "garbled load": noise_log(rows).replace("load 2.44e+09 100 0", "load 2.44e+09 1OO 0"),
+    }[damage]
+    if damage != "no waveforms":
+        quad_waveforms(tmp_path / "noise_quad.dat", 250.0)
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    assert noise.main(["--log", str(log)]) == 1
 
 
 def test_table_joins_split_columns_and_pages():
@@ -362,13 +424,19 @@ def contrib_runs(folder, static_parts, static_gain=10.0, transconductance=0.1):
         raw_text(140e6, 1000.0, {PAIR: 1000 * pair_current, CHAIN_LOAD: 1000 * load_current}))
     (folder / "chain_mix.raw").write_text(raw_text(140e6, 100.0, {CHAIN_LOAD: 100 * load_current}))
     (folder / "chain_rf.raw").write_text(raw_text(2.44e9, mix_ohms, {CHAIN_LOAD: mix_ohms * 1e-12}))
+    # commutation 0.5, so each sideband brings half the static source power
+    (folder / "run.log").write_text(noise_log([]))
+    quad_waveforms(folder / "noise_quad.dat", 250.0)
+
+
+CONTRIB_WEIGHT = 2 * 0.5 ** 2
 
 
 def test_contributions_of_a_known_circuit(tmp_path, capsys):
     contrib_runs(tmp_path, [(1.0, 0.25, 0.5)] * 2)
     assert noise_contrib.main(["--dir", str(tmp_path)]) == 0
     figures = runlog.measures(capsys.readouterr().out)
-    added = 2.25 / noise.DSB_WEIGHT
+    added = 2.25 / CONTRIB_WEIGHT
     assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + added), abs=1e-4)
     assert figures["cs_pct"] == pytest.approx(100 / 2.25, rel=1e-4)
     assert figures["cg_pct"] == pytest.approx(25 / 2.25, rel=1e-4)
@@ -376,7 +444,7 @@ def test_contributions_of_a_known_circuit(tmp_path, capsys):
     assert figures["r_mix_pct"] == pytest.approx(50 / 2.25, rel=1e-4)
     assert figures["vga_pct"] == pytest.approx(50 / 2.25, rel=1e-4)
     assert figures["other_pct"] == pytest.approx(0, abs=1e-9)
-    lost = 10 * math.log10((1 + added) / (1 + added - 1 / noise.DSB_WEIGHT))
+    lost = 10 * math.log10((1 + added) / (1 + added - 1 / CONTRIB_WEIGHT))
     assert figures["cs_db"] == pytest.approx(lost, rel=1e-4)
 
 
@@ -385,7 +453,7 @@ def test_contributions_follow_the_worse_state_in_either_order(tmp_path, capsys, 
     contrib_runs(tmp_path, order)
     assert noise_contrib.main(["--dir", str(tmp_path)]) == 0
     figures = runlog.measures(capsys.readouterr().out)
-    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + 3.25 / noise.DSB_WEIGHT), abs=1e-4)
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + 3.25 / CONTRIB_WEIGHT), abs=1e-4)
     assert figures["cs_pct"] == pytest.approx(200 / 3.25, rel=1e-4)
 
 
@@ -401,6 +469,9 @@ def test_contributions_fail_on_a_missing_or_garbled_run(tmp_path):
     contrib_runs(tmp_path, [(1.0, 0.25, 0.5)] * 2)
     lines = (tmp_path / "static_high.raw").read_text().splitlines()
     (tmp_path / "static_high.raw").write_text("\n".join(lines[:-3]) + "\n")
+    assert noise_contrib.main(["--dir", str(tmp_path)]) == 1
+    contrib_runs(tmp_path, [(1.0, 0.25, 0.5)] * 2)
+    (tmp_path / "noise_quad.dat").unlink()
     assert noise_contrib.main(["--dir", str(tmp_path)]) == 1
 
 
