@@ -3,6 +3,8 @@
 # ======================================================================
 
 PDK_ROOT ?= /opt/pdk
+# Magic's kit start-up file reads the kit's place from the environment
+export PDK_ROOT
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -11,7 +13,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings flow gatelevel clean
+.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings rc flow gatelevel clean
 
 all: netlist
 
@@ -127,6 +129,20 @@ crossings: netlist
 	signoff sim crossings/algmix.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	    --samples 0 --out build/crossings -j $(JOBS)
 	@cat build/crossings/spec/table.md
+
+# ----------------------------------------------------------------------
+# Core with wire resistance, outside CI
+# ----------------------------------------------------------------------
+# The noise, conversion and match benches with the core extracted with
+# the resistance of its wires too. Sign-off extracts capacitance only.
+
+RC_BENCHES := noise conversion match
+RC_CORNERS := tt,ss_hot
+
+rc: netlist
+	signoff sim rc/algmix.toml $(RC_BENCHES) --corner $(RC_CORNERS) \
+	    --samples 0 --out build/rc -j $(JOBS)
+	@cat build/rc/spec/table.md
 
 # ----------------------------------------------------------------------
 # Sequencer flow and gate-level wake, outside CI

@@ -1,6 +1,6 @@
 algmix conversion gain, span, supply current and node headroom
 * ======================================================================
-* conversion.sp: conversion gain and control span, schematic
+* conversion.sp: conversion gain, control span and LO drive
 * ======================================================================
 
 .include ../spice/algmix_analog.spice
@@ -82,7 +82,7 @@ brfq     rfq  0  v=v(rf_in)*sin(2*pi*2.44e9*time)
 .meas tran cg_min_db param='20*log10(sqrt(if2_i**2+if2_q**2)/sqrt(rf2_i**2+rf2_q**2)*21.311475/21.428571)'
 .meas tran span_db   param='cg_max_db-cg_min_db'
 
-* LO crossing level, duty and overshoot, 25 to 41.4 ns (37 LO periods)
+* LO crossing level, duty, peak and overshoot, 25 to 41.4 ns (37 LO periods)
 .meas tran lo_vx1     find v(xdut.lo_p) when v(xdut.lo_p)=v(xdut.lo_n) rise=1 td=25n
 .meas tran lo_vx2     find v(xdut.lo_p) when v(xdut.lo_p)=v(xdut.lo_n) fall=1 td=25n
 .meas tran lo_cross_v param='max(lo_vx1,lo_vx2)'
@@ -94,7 +94,8 @@ brfq     rfq  0  v=v(rf_in)*sin(2*pi*2.44e9*time)
 .meas tran lo_overlap_pct param='100*lo_both'
 .meas tran lo_pmax    max v(xdut.lo_p) from=25n to=41.428571n
 .meas tran lo_nmax    max v(xdut.lo_n) from=25n to=41.428571n
-.meas tran lo_overshoot_mv param='1e3*(max(lo_pmax,lo_nmax)-vdd)'
+.meas tran lo_peak_v  param='max(lo_pmax,lo_nmax)'
+.meas tran lo_overshoot_mv param='1e3*(lo_peak_v-vdd)'
 
 * supply current and node headroom at maximum gain
 .meas tran isup    avg i(vsup) from=20n to=41.428571n

@@ -28,9 +28,13 @@ rin    lin_r   vss    {2*3.14159265*2.44e9*lin_h/lin_q}
 * ----------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------
-* Routes between blocks at the top level. The core's own nets (rf_in,
-* node_a, node_b) carry their extracted capacitance instead.
+* Routes between blocks at the top level, beside the extracted
+* capacitance that the core's own nets carry. node_a and node_b leave
+* the core for the bleeders in mixer_load, placed against the core's
+* node side: about 50 um of 0.4 um met2 at 0.1 fF/um with its fringe.
 
+cw_na    node_a  vss  5f
+cw_nb    node_b  vss  5f
 cw_lop   lo_p    vss  25f
 cw_lon   lo_n    vss  25f
 cw_mixp  mix_p   vss  20f

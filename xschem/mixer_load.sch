@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l12 sig_type=std_logic lab=vbp_bleed}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l13 sig_type=std_logic lab=node_b}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l14 sig_type=std_logic lab=bleed_sb}
 T {bleeder} 560 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1200 0 0 0 {name=RLP L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1200 0 0 0 {name=RLP L=4.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l16 sig_type=std_logic lab=mix_p}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {R_mix, 300 ohm for NF, quad 0.12 V over V_dsat at ff_hot} 1160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1500 0 0 0 {name=RLN L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {R_mix, 334 ohm for NF, quad 0.11 V over V_dsat at ff_hot} 1160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1500 0 0 0 {name=RLN L=4.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l19 sig_type=std_logic lab=mix_n}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 sig_type=std_logic lab=vss}
