@@ -67,6 +67,56 @@ extracted.
    0.06 dB, and a larger CC breaks the 10 ns gate time constant, so the
    gate network is unchanged.
 
+1.10 Noise referred through 2/pi
+   The noise bench referred the static noise through the ideal commutation
+   gain 2/pi, while the quad's measured gain is lower (0.623 at ss_hot,
+   0.586 at ss_cold), because both quad halves conduct through part of
+   each LO period. The estimate read 0.16 dB low at ss_hot (7.65 against
+   7.81 dB, core extracted). The noise bench now measures the commutation
+   gain at its own corner, with a 9.5 ns run of the quad driven by a
+   2.44 GHz current and the LO running, and the held quad's transfer and
+   load, and refers F_DSB = 1 + (F_static - 1) / 2c^2. The model and
+   noise_contrib use the same referral.
+
+1.11 Noise figure aim of 7.5 dB at ss_hot
+   The aim after the referral of 1.10 was an NF estimate at ss_hot of at
+   most 7.5 dB with the core extracted with capacitance, 7.7 dB with
+   wire resistance, and 7.7 dB in every mismatch sample. The attempts
+   below were run at ss_hot with `signoff sim signoff/algmix.toml noise`
+   from the design of that time (7.58 dB on the schematic, 7.81 dB with
+   the core extracted). The quad's saturation margin is the least of
+   V_DS - V_dsat of MQ1 over its on-phases at ff_hot, 0.044 V before
+   any change.
+
+   ===========================================  ============  ==============
+   Attempt                                      ss_hot        Result
+   ===========================================  ============  ==============
+   R_mix x1.12 (RLP and RLN L 4.6 um)           7.69 dB       quad in triode
+                                                (extracted)   at ff_hot
+                                                              (-0.019 V)
+   CS W 240 um at 2.2 mA; W 240 and 320 um at   7.56, 7.73,   not kept
+   1.85 mA (moderate inversion)                 7.85 dB
+                                                (schematic)
+   Final LO pull-down W 16 um (less overlap)    7.58 dB       not kept
+                                                (schematic)
+   Quad L 0.18 um (higher V_t) with R_mix       7.51 dB       0.034 V at
+   x1.12                                        (schematic)   ff_hot
+   The same with CC 3.2 pF and RG 2.1 kohm      7.44 dB       kept
+   (same settling)                              (schematic)
+   ===========================================  ============  ==============
+
+   With equal loads the CS and CG add about gamma (1.7 at 105 C) to the
+   noise factor for any CS width, so the CS share of the added noise
+   (59.6% at ss_hot) is a floor of the architecture. A longer quad keeps its saturation margin at a higher R_mix,
+   because V_DS - V_dsat is close to V_mix - V_G + V_t whatever its
+   width. Beyond L 0.18 um the gate load slows the LO and R_mix runs out
+   of margin again (L 0.22 um with R_mix x1.25, 7.50 dB and -0.018 V).
+   Lowering the CS noise itself needs unequal branch weights, a CS of
+   n times the CG's gm whose drain current reaches node_b scaled by 1/n,
+   so that its noise falls about as 1/n. That is an architectural change
+   and is not built. The figures of the kept design are in the
+   datasheet, section 6.
+
 2. IF VGA
 ---------
 
@@ -146,6 +196,19 @@ extracted.
    is applied as its Norton current across the cell's own feedback
    resistor, and the result was checked against a replica stage with a true
    series source (185.2 against 184.9 MHz crossover at tt).
+
+3.6 Quad gates above the supply
+   The conversion bench's peak level at the quad gates reaches 2.09 V at
+   ff_cold and 2.06 V at ff_hot for a few ps in each LO period, above the
+   1.98 V supply. The final inverters' fast input edges kick their
+   outputs through C_gd before the pull-up or pull-down takes over, and
+   the quad gates are the final inverters' drains. The kit's device
+   documentation (SkyWater SKY130 PDK, device details, 1.8V NMOS FET)
+   gives the SPICE models as valid for V_DS and V_GS from 0 to 1.95 V,
+   so the final nMOS drains leave that range by up to 0.14 V for a few
+   ps. The quad's own V_GS stays near 1.3 V, because node_a and node_b
+   sit above 0.6 V there. No row holds the figure. A slower final stage
+   edge or a clamp belongs to the LO buffer's layout work.
 
 4. Bias and wake-up
 -------------------
@@ -339,6 +402,15 @@ extracted.
    (Icarus 13) crash with signal 11, and the logic bench failed on it as
    it should. The two cases stay as separate tasks with local arrays.
 
+5.14 Control block ahead of the dot analyses
+   In batch mode ngspice runs a deck's control block first and its dot
+   analyses afterwards, and every alter in the control block stays in
+   force for them. The noise deck relies on this: its control block runs
+   the quad with the LO on, then holds copy a with lo_p high, and the
+   held .noise runs follow. Its source alters (RF AC off, quad AC on)
+   leave the .noise runs unchanged, which were compared with the deck
+   without them (identical tables at ss_hot).
+
 6. Core layout
 --------------
 
@@ -365,8 +437,9 @@ extracted.
    the quad only, so the node tracks span the quad and not the whole row;
    node_b runs next to the row and away from the vss track; the m2 bars
    keep 0.41 um from the gate bars; the tap rings carry no m1 along the
-   gate bars; and cs_gate runs on the lowest track over the CS. The NF at
-   ss_hot is now 7.95 dB, 0.15 dB above the schematic.
+   gate bars; and cs_gate runs on the lowest track over the CS. With
+   those fixes the NF at ss_hot was 7.95 dB, 0.15 dB above the schematic
+   of that time. Section 1.11 gives the present figures.
 
 6.3 MIM plates counted twice
    Magic extracts the m4 to m3 area capacitance under each MIM's top plate
@@ -391,13 +464,15 @@ extracted.
    wake run (610 ns, 4 ps step limit) took 1590 to 1784 s, close to the
    30 minutes that signoff allows one run. The spec check then failed in
    a CI run on another machine after 4453 s, and the part of its log on
-   record does not name the item. The wake bench now runs 364 ns: a cold
-   wake with en 1 ns before a clock edge, so fc is released at the
-   earliest, and a second wake after 30 ns of power-down with en 1 ns
+   record does not name the item. The wake bench was first cut to 364 ns
+   (a cold wake with en 1 ns before a clock edge, so fc is released at
+   the earliest, and a second wake after 30 ns of power-down with en 1 ns
    after an edge, so fc is released at the latest, each read over three
-   IF periods at its end. With an 8 ps step limit and KLU a run takes
-   620 s at ff_cold and 834 s at ss_cold, and the figures stay within
-   2 ns and 0.02 dB of the long bench.
+   IF periods at its end). With an 8 ps step limit and KLU a run took
+   620 s at ff_cold and 834 s at ss_cold, and the figures stayed within
+   2 ns and 0.02 dB of the long bench. It now runs 333 ns with 18 ns of
+   power-down between the two wakes, and took 308 s at tt on a quiet
+   machine.
 
 7.2 Step limit not binding in the wake bench
    The wake bench took 1058 s at tt with step limits of 8 ps and 16 ps
