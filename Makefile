@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings flow gatelevel clean
+.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings swing flow gatelevel clean
 
 all: netlist
 
@@ -127,6 +127,20 @@ crossings: netlist
 	signoff sim crossings/algmix.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	    --samples 0 --out build/crossings -j $(JOBS)
 	@cat build/crossings/spec/table.md
+
+# ----------------------------------------------------------------------
+# Output swing, outside CI
+# ----------------------------------------------------------------------
+# Output 1 dB compression in the high range at maximum gain, with the
+# least saturation margin of the VGA's trim and bleeder pMOS.
+
+swing: netlist
+	signoff sim signoff/algmix.toml out_compression --corner tt,ss_hot --samples 0 \
+	    --out build/swing -j 2
+	@for corner in tt ss_hot; do echo "== $$corner"; \
+	    grep -h -E '^(pin_[0-9]+|vout_[0-9]+|gain_db_1|margin_[a-z0-9]+_min) ' \
+	        build/swing/spec/out_compression/$$corner/run.log; \
+	    cat build/swing/spec/out_compression/$$corner/post.log; done
 
 # ----------------------------------------------------------------------
 # Sequencer flow and gate-level wake, outside CI

@@ -27,12 +27,18 @@ def compression_point(level_db, gain_db, drop_db=1.0):
     raise runlog.MeasureError(f"the gain never fell by {drop_db} dB (least drop {drop.min():.2f} dB)")
 
 
+def output_point(level_db, gain_db, drop_db=1.0):
+    """Output level at the compression point, in the units of the input plus the gain."""
+    return compression_point(level_db, gain_db, drop_db) + np.asarray(gain_db, float)[0] - drop_db
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.compression")
     parser.add_argument("figure")
     parser.add_argument("input", help="prefix of the input steps (volts, or dBm with --input-dbm)")
     parser.add_argument("output", help="prefix of the output amplitudes (volts)")
     parser.add_argument("--input-dbm", action="store_true")
+    parser.add_argument("--output-figure", help="also print the output amplitude (volts) at the point")
     parser.add_argument("--log")
     options = parser.parse_args(argv)
     try:
@@ -46,10 +52,13 @@ def main(argv=None):
         level_db = level if options.input_dbm else 20 * np.log10(level)
         gain_db = 20 * np.log10(output) - (level if options.input_dbm else 20 * np.log10(level))
         point = compression_point(level_db, gain_db)
+        output_db = output_point(level_db, gain_db)
     except runlog.MeasureError as error:
         print(f"measure.compression: {error}", file=sys.stderr)
         return 1
     runlog.emit(options.figure, point if options.input_dbm else 10 ** (point / 20))
+    if options.output_figure:
+        runlog.emit(options.output_figure, 10 ** (output_db / 20))
     return 0
 
 

@@ -80,6 +80,72 @@ def test_compression_cli_fails_on_a_gap_or_no_log(tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Output-referred point
+# ----------------------------------------------------------------------
+
+def dbm_log(tmp_path, levels, outputs, extra=""):
+    lines = [f"pin_{step} = {level:g}" for step, level in enumerate(levels, 1)]
+    lines += [f"vout_{step} = {value:.9e}" for step, value in enumerate(outputs, 1)]
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n" + extra)
+    return log
+
+
+def run_dbm(log, capsys):
+    status = compression.main(["ip1db_dbm", "pin", "vout", "--input-dbm", "--output-figure", "vout1db_v",
+                               "--log", str(log)])
+    return status, runlog.measures(capsys.readouterr().out)
+
+
+def test_output_point_adds_the_compressed_gain():
+    # 1 dB below the first step's 10 dB, at -5: the output is 4
+    assert compression.output_point([-20, -10, 0], [10, 9.5, 8.5]) == pytest.approx(4.0)
+
+
+def test_output_point_of_a_cubic_stage(tmp_path, capsys):
+    # vout = 50 (v - v^3 / (3 c^2)) behind a matched 50 ohm source, v = sqrt(0.1 P)
+    clip = 0.02
+    exact_v = clip * np.sqrt(3 * (1 - 10 ** (-1 / 20)))
+    exact_dbm = 10 * np.log10(exact_v ** 2 / 0.1)
+    levels = np.arange(-60, -19.5, 0.5)
+    volts = np.sqrt(0.1 * 10 ** (levels / 10))
+    status, figures = run_dbm(dbm_log(tmp_path, levels, 50 * (volts - volts ** 3 / (3 * clip ** 2))), capsys)
+    assert status == 0
+    assert figures["ip1db_dbm"] == pytest.approx(exact_dbm, abs=0.05)
+    assert figures["vout1db_v"] == pytest.approx(50 * exact_v * 10 ** (-1 / 20), rel=0.01)
+
+
+@pytest.mark.parametrize("gains, fraction", [([10, 9.5, 8.0, 8.8], 1 / 3), ([10, 9.5, 8.8, 8.0], 5 / 7)])
+def test_output_point_takes_the_first_crossing_in_either_order(tmp_path, capsys, gains, fraction):
+    levels = [-40, -30, -20, -10]
+    outputs = [10 ** ((level + gain) / 20) for level, gain in zip(levels, gains)]
+    status, figures = run_dbm(dbm_log(tmp_path, levels, outputs), capsys)
+    assert status == 0
+    assert figures["ip1db_dbm"] == pytest.approx(-30 + 10 * fraction, abs=1e-4)
+    assert figures["vout1db_v"] == pytest.approx(10 ** ((-30 + 10 * fraction + 9) / 20), rel=1e-5)
+
+
+def test_output_point_refuses_falling_steps(tmp_path, capsys):
+    levels = [-10, -20, -30, -40]
+    outputs = [10 ** ((level + gain) / 20) for level, gain in zip(levels, [8.0, 8.8, 9.5, 10])]
+    assert run_dbm(dbm_log(tmp_path, levels, outputs), capsys)[0] == 1
+
+
+def test_output_point_fails_on_missing_input(tmp_path, capsys):
+    log = dbm_log(tmp_path, [-40, -30, -20], [0.1, 0.3, 0.8])
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("vout_2")))
+    assert run_dbm(log, capsys)[0] == 1
+    assert run_dbm(tmp_path / "absent.log", capsys)[0] == 1
+    assert run_dbm(dbm_log(tmp_path, [-40, -30, -20], []), capsys)[0] == 1
+
+
+@pytest.mark.parametrize("line", ["vout_3 = nan", "vout_3 = 0.8.1", "vout_3 = -0.8", "pin_4 = -10"])
+def test_output_point_fails_on_garbled_input(tmp_path, capsys, line):
+    log = dbm_log(tmp_path, [-40, -30], [0.1, 0.3], extra="pin_3 = -20\n" + line + "\n")
+    assert run_dbm(log, capsys)[0] == 1
+
+
+# ----------------------------------------------------------------------
 # Wake-up
 # ----------------------------------------------------------------------
 
