@@ -13,9 +13,10 @@ algmix output 1 dB compression, high range, maximum gain
 * ----------------------------------------------------------------------
 * Available power from -50 to -23 dBm, 2 dB apart near the knee, from
 * one settled state, 21 ns apart. Each step settles 5.5 ns and is read
-* over the next two IF periods (14.29 ns).
+* over the next two IF periods (14.29 ns). The last level is repeated
+* beyond the stop time because a B-source pwl() extrapolates its last
+* segment.
 
-.param tw={2/140e6}
 .param a1={2*sqrt(2*50*1e-3*10**(-50/10))}
 .param a2={2*sqrt(2*50*1e-3*10**(-40/10))}
 .param a3={2*sqrt(2*50*1e-3*10**(-34/10))}
@@ -28,7 +29,7 @@ algmix output 1 dB compression, high range, maximum gain
 vsup     vdd     0  {vdd}
 brf      rf_src  0  v=pwl(time, 0,a1, 34.5n,a1, 35.5n,a2, 55.5n,a2, 56.5n,a3,
 +                        76.5n,a3, 77.5n,a4, 97.5n,a4, 98.5n,a5, 118.5n,a5, 119.5n,a6,
-+                        139.5n,a6, 140.5n,a7, 160.5n,a7, 161.5n,a8)*sin(2*pi*2.44e9*time)
++                        139.5n,a6, 140.5n,a7, 160.5n,a7, 161.5n,a8, 200n,a8)*sin(2*pi*2.44e9*time)
 rrf      rf_src  rf_dc 50
 cdc      rf_dc   rf_in 100p    $ off-chip DC block, so the source takes none of the CG current
 vlop     lop_src 0  sin(0 0.4 2.30g)

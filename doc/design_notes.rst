@@ -339,6 +339,18 @@ extracted.
    (Icarus 13) crash with signal 11, and the logic bench failed on it as
    it should. The two cases stay as separate tasks with local arrays.
 
+5.14 B-source pwl() past its last point
+   In the first output compression run (tt, core extracted), the last
+   RF step (-21 dBm) read 3.8 dB more IF than the step before for 3 dB
+   more input, and the mixer output grew through the whole window. A
+   B-source pwl() extrapolates its last segment, so the RF amplitude
+   kept rising at the slope of the last 1 ns edge. The out_compression
+   deck now repeats its last level beyond the stop time. The compression
+   bench builds its steps the same way, so its -6 dBm step is read with
+   a larger input than it prints. Its row is taken between -12 and
+   -9 dBm at every corner in the datasheet and is not affected, but the
+   last point of the compression curve is.
+
 6. Core layout
 --------------
 
