@@ -65,7 +65,8 @@ cases.
        clock period leaves ready high with the bias collapsed.
      - major
      - rst_n low or en low clears every sequencer flop asynchronously.
-     - wake (starts with rst_n low), sequencer testbench (not built yet)
+     - wake (starts with rst_n low), logic (sequencer testbench, reset
+       test)
    * - 7
      - A wake deck that runs only one en phase can miss a CS gate network
        that settles after ready at the other phase.
@@ -79,7 +80,7 @@ cases.
      - major
      - The planted circuit slip ties the CS drain to node_a, which cancels
        the differential RF current.
-     - fault entry on nf_dsb (not built yet)
+     - cs_drain_on_node_a fault entry on nf_dsb
    * - 9
      - A sunk reference and a free-running sequencer clock draw more than
        2 uA in power-down.
@@ -98,8 +99,8 @@ cases.
        bleeder currents, so 5% bleeder mismatch moves it by about 0.1 V.
      - major
      - A common-mode loop trims the bleeders so the outputs sit at 3/4 vdd.
-     - cm_loop (vga_cm_stability, project row); the mismatch run of gain
-       and P1dB is not built yet and is listed
+     - cm_loop (vga_cm_stability, project row), cg_max_mismatch and
+       ip1db_mismatch (8 samples each)
    * - 12
      - At 5.5 mS the VGA pair and its bleeders give about 3.7 nV/rtHz, above
        the 2.5 nV/rtHz budget, which costs the NF row at ss_hot.
