@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings flow gatelevel clean
+.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings twotone flow gatelevel clean
 
 all: netlist
 
@@ -127,6 +127,17 @@ crossings: netlist
 	signoff sim crossings/algmix.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	    --samples 0 --out build/crossings -j $(JOBS)
 	@cat build/crossings/spec/table.md
+
+# ----------------------------------------------------------------------
+# Two-tone intercept on transistors, outside CI
+# ----------------------------------------------------------------------
+# Two tone levels in one deck at tt and ss_cold, beside the model's
+# IIP3 row. Each corner prints its IIP3 at both levels and the slope of
+# the third-order products.
+
+twotone: netlist
+	signoff sim signoff/algmix.toml twotone --corner tt,ss_cold --samples 0 --out build/twotone
+	@for corner in tt ss_cold; do echo "== $$corner"; cat build/twotone/spec/twotone/$$corner/post.log; done
 
 # ----------------------------------------------------------------------
 # Sequencer flow and gate-level wake, outside CI
