@@ -14,7 +14,7 @@ import time
 import numpy as np
 
 from . import model_fit as fit
-from . import noise, runlog
+from . import noise, runlog, twotone
 from .runlog import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -159,8 +159,26 @@ def step_gains(time_axis, stimulus, signal_in, signal_out, frequency, periods):
     return rows
 
 
-def compression_figures(folder, mix_if_ohms):
-    """Input limits of the transconductor (pin volts) and of the VGA in each range (mixer-output volts)."""
+def chain_intercept(folder):
+    """Two-tone intercept of the low-range IF chain, as a tone amplitude at the mixer output, and the product slope."""
+    levels = []
+    for run in (1, 2):
+        time_axis, (mix_p, mix_n, if_p, if_n) = fit.waveforms(
+            folder / f"model_twotone_{run}.dat", ["v(xa.mix_p)", "v(xa.mix_n)", "v(if_p)", "v(if_n)"])
+        drive = twotone.spectrum(time_axis, mix_p - mix_n, twotone.TONES_HZ, *twotone.WINDOW)
+        if np.any(drive <= 0):
+            raise MeasureError("a two-tone drive at the mixer output is zero")
+        levels.append((float(np.mean(20 * np.log10(drive))), *twotone.read_level(time_axis, if_p - if_n)))
+    _, intercepts, slopes = twotone.intercept(levels)
+    return 10 ** (float(np.mean(intercepts)) / 20), float(np.mean(slopes))
+
+
+def compression_figures(folder, mix_if_ohms, low_intercept):
+    """Input limits of the transconductor (pin volts) and of the VGA in each range (mixer-output volts).
+
+    The low range also gets the knee that gives its limit the intercept
+    of the two-tone block run.
+    """
     time_axis, (amplitude, pin, mix_p, mix_n) = fit.waveforms(
         folder / "model_rf.dat", ["v(rf_amp)", "v(rf_in)", "v(xa.mix_p)", "v(xa.mix_n)"])
     steps = step_gains(time_axis, amplitude, pin, mix_p - mix_n, fit.RF_HZ, 5)
@@ -172,14 +190,16 @@ def compression_figures(folder, mix_if_ohms):
     time_axis, (amplitude, range_level, if_p, if_n) = fit.waveforms(
         folder / "model_if.dat", ["v(if_amp)", "v(range)", "v(if_p)", "v(if_n)"])
     steps = step_gains(time_axis, amplitude, None, if_p - if_n, fit.IF_HZ, 1)
-    limits = {}
+    chosen = {}
     for high in (False, True):
-        chosen = [row for row in steps if (np.interp(row[0], time_axis, range_level) > range_level.max() / 2) == high]
-        if len(chosen) < 4:
-            raise MeasureError(f"{len(chosen)} IF steps in the {'high' if high else 'low'} range, not 5")
-        currents = np.array([row[1] for row in chosen])
-        _, limits[high] = fit.tanh_limit(currents * mix_if_ohms, np.array([row[3] for row in chosen]) / currents)
-    return rf_limit, limits[False], limits[True]
+        chosen[high] = [row for row in steps if (np.interp(row[0], time_axis, range_level) > range_level.max() / 2) == high]
+        if len(chosen[high]) < 4:
+            raise MeasureError(f"{len(chosen[high])} IF steps in the {'high' if high else 'low'} range, not 5")
+    currents = {high: np.array([row[1] for row in rows]) for high, rows in chosen.items()}
+    gains = {high: np.array([row[3] for row in rows]) / currents[high] for high, rows in chosen.items()}
+    _, high_limit = fit.tanh_limit(currents[True] * mix_if_ohms, gains[True])
+    low_limit, low_knee, _ = fit.knee_limit(currents[False] * mix_if_ohms, gains[False], low_intercept)
+    return rf_limit, low_limit, low_knee, high_limit
 
 
 def circuit_gain(folder):
@@ -201,7 +221,7 @@ def parameters(static, chain, quad, limits):
     common, gains, admittances, static_noise, quad_static = static
     mix, vga, chain_noise = chain
     quad_if, _, idd = quad
-    rf_limit, low_limit, high_limit = limits
+    rf_limit, low_limit, low_knee, high_limit = limits
 
     # quad: IF current at the mixer output against the static RF current, for one current into its sources
     commutation = fit.commutation(quad_if / abs(mix[fit.IF_HZ]), abs(quad_static) / abs(mix[fit.RF_HZ]))
@@ -227,7 +247,7 @@ def parameters(static, chain, quad, limits):
         "vn_psd": fit.input_noise_psd(max(factors), admittance),
         "gm_rf": gm_rf, "v_rf_sat": rf_limit, "commutation": commutation,
         "r_mix": r_mix, "c_mix": c_mix,
-        "gm_high": gm[1], "gm_low": gm[0], "v_sat_high": high_limit, "v_sat_low": low_limit,
+        "gm_high": gm[1], "gm_low": gm[0], "v_sat_high": high_limit, "v_sat_low": low_limit, "knee_low": low_knee,
         "g_fix": g_fix, "k_tri": k_tri, "v_on": v_on, "v_soft": v_soft, "c_out": c_out,
         "v_cm": common, "idd": idd,
     }, 10 * math.log10(max(factors))
@@ -285,13 +305,15 @@ def main(argv=None):
         chain_text, cpu["chain"] = simulate(folder, "model_chain")
         _, cpu["quad"] = simulate(folder, "model_quad", ["model_quad.dat"])
         _, cpu["compression"] = simulate(folder, "model_compression", ["model_rf.dat", "model_if.dat"])
+        _, cpu["twotone"] = simulate(folder, "model_twotone", ["model_twotone_1.dat", "model_twotone_2.dat"])
         static = static_figures(static_text)
         chain = chain_figures(chain_text)
         supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not math.isfinite(supply):
             raise MeasureError("SIGNOFF_VDD is not set")
         quad = quad_figures(folder, supply)
-        limits = compression_figures(folder, abs(chain[0][fit.IF_HZ]))
+        intercept, slope = chain_intercept(folder)
+        limits = compression_figures(folder, abs(chain[0][fit.IF_HZ]), intercept)
 
         # fit and model runs
         values, nf_blocks_db = parameters(static, chain, quad, limits)
@@ -319,6 +341,10 @@ def main(argv=None):
     runlog.emit("r_mix_ohm", values["r_mix"])
     runlog.emit("gm_high_ms", values["gm_high"] * 1e3)
     runlog.emit("gm_low_ms", values["gm_low"] * 1e3)
+    runlog.emit("v_sat_low_v", values["v_sat_low"])
+    runlog.emit("knee_low", values["knee_low"])
+    runlog.emit("chain_ip3_v", intercept)
+    runlog.emit("chain_im3_slope", slope)
     for part, seconds in cpu.items():
         print(f"cpu {part}: {seconds:.1f} s", file=sys.stderr)
     return 0

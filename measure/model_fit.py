@@ -145,18 +145,18 @@ def parallel_rc(impedance, frequency):
 _ANGLE = np.linspace(0, np.pi, 257)
 
 
-def tanh_gain(drive):
-    """Fundamental gain of tanh(x) for x = drive sin(wt), relative to small signal."""
+def tanh_gain(drive, knee=0.0):
+    """Fundamental gain of tanh(x + knee x^3) for x = drive sin(wt), relative to small signal."""
     drive = np.atleast_1d(np.asarray(drive, float))
     result = np.ones_like(drive)
     large = drive > 1e-6
-    shape = np.tanh(np.outer(drive[large], np.sin(_ANGLE))) * np.sin(_ANGLE)
+    inner = np.outer(drive[large], np.sin(_ANGLE))
+    shape = np.tanh(inner + knee * inner ** 3) * np.sin(_ANGLE)
     result[large] = 2 / np.pi * np.trapezoid(shape, _ANGLE, axis=1) / drive[large]
     return result
 
 
-def tanh_limit(amplitude, gain):
-    """Small-signal gain and input limit x_sat of y = g x_sat tanh(x / x_sat) through stepped tones."""
+def check_steps(amplitude, gain):
     amplitude, gain = np.asarray(amplitude, float), np.asarray(gain, float)
     if len(amplitude) < 3 or len(amplitude) != len(gain):
         raise MeasureError("need three or more steps of amplitude and gain")
@@ -166,6 +166,12 @@ def tanh_limit(amplitude, gain):
         raise MeasureError("amplitude steps must rise")
     if gain[-1] >= gain[0]:
         raise MeasureError("the gain does not fall over the steps")
+    return amplitude, gain
+
+
+def tanh_limit(amplitude, gain):
+    """Small-signal gain and input limit x_sat of y = g x_sat tanh(x / x_sat) through stepped tones."""
+    amplitude, gain = check_steps(amplitude, gain)
 
     def error(params):
         small, limit = np.exp(params)
@@ -177,6 +183,34 @@ def tanh_limit(amplitude, gain):
         raise MeasureError("the compression fit did not converge")
     small, limit = np.exp(fit.x)
     return float(small), float(limit)
+
+
+def knee_limit(amplitude, gain, intercept):
+    """Limit x_sat and knee of y = g x_sat tanh(u + knee u^3), u = x / x_sat, with a given two-tone intercept.
+
+    The intercept (input amplitude) fixes the cubic term, (1/3 - knee) / x_sat^2 = 4 / (3 intercept^2),
+    and the stepped tones fix x_sat. A knee of 0 is a plain tanh, and 1/3 leaves no cubic term.
+    """
+    amplitude, gain = check_steps(amplitude, gain)
+    if not intercept > 0:
+        raise MeasureError("the two-tone intercept is not positive")
+    cubic = 4 / (3 * intercept ** 2)
+    # a negative knee would fold the curve back, so x_sat stops where the knee reaches 0
+    widest = math.sqrt(1 / (3 * cubic))
+
+    def knee(limit):
+        return max(1 / 3 - cubic * limit ** 2, 0.0)
+
+    def error(params):
+        small, limit = np.exp(params)
+        return np.log(small * tanh_gain(amplitude / limit, knee(limit))) - np.log(gain)
+
+    start = np.log([gain[0], min(amplitude[-1], 0.9 * widest)])
+    fit = least_squares(error, start, bounds=([-np.inf, -np.inf], [np.inf, math.log(widest)]))
+    if not fit.success:
+        raise MeasureError("the compression fit did not converge")
+    _, limit = np.exp(fit.x)
+    return float(limit), float(knee(limit)), float(np.max(np.abs(fit.fun)) * 20 / math.log(10))
 
 
 # ----------------------------------------------------------------------

@@ -41,6 +41,9 @@ module algmix(vdd, vss, rf_in, vctl, range, if_p, if_n);
     parameter real gm_low      = 1e-3     from (0:inf);
     parameter real v_sat_high  = 0.3      from (0:inf);
     parameter real v_sat_low   = 0.6      from (0:inf);
+    // cubic stiffening of each limit, tanh(u + knee u^3); 0 is a plain tanh
+    parameter real knee_high   = 0.0      from [0:0.34);
+    parameter real knee_low    = 0.0      from [0:0.34);
     // VGA output conductance against vctl, differential
     parameter real g_fix       = 4e-4     from [0:inf);
     parameter real k_tri       = 5e-3     from [0:inf);
@@ -51,7 +54,7 @@ module algmix(vdd, vss, rf_in, vctl, range, if_p, if_n);
     parameter real v_cm        = 1.2;
     parameter real g_cm        = 1e-3     from (0:inf);
     parameter real idd         = 11e-3    from [0:inf);
-    real i_rf, i_if, select_high, gm_vga, v_sat, drive, g_out, c_in, l_in;
+    real i_rf, i_if, select_high, gm_vga, v_sat, knee, u_mix, drive, g_out, c_in, l_in;
 
     analog begin
 
@@ -90,11 +93,13 @@ module algmix(vdd, vss, rf_in, vctl, range, if_p, if_n);
         select_high = 0.5 * (1 + tanh((V(range, vss) - 0.5 * V(vdd, vss)) / 0.02));
         gm_vga = gm_low + select_high * (gm_high - gm_low);
         v_sat = v_sat_low + select_high * (v_sat_high - v_sat_low);
+        knee = knee_low + select_high * (knee_high - knee_low);
         // triode pMOS across the outputs, turning on as vctl falls below v_on
         drive = (v_on - V(vctl, vss)) / v_soft;
         g_out = g_fix + k_tri * v_soft * (drive > 30 ? drive : ln(1 + exp(drive)));
 
-        I(if_p, if_n) <+ -gm_vga * v_sat * tanh(V(mix) / v_sat);
+        u_mix = V(mix) / v_sat;
+        I(if_p, if_n) <+ -gm_vga * v_sat * tanh(u_mix + knee * u_mix * u_mix * u_mix);
         I(if_p, if_n) <+ g_out * V(if_p, if_n) + c_out * ddt(V(if_p, if_n));
 
         // common mode only, so the differential output is not loaded

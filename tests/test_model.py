@@ -138,8 +138,58 @@ def test_tanh_limit_refuses_falling_steps_and_flat_gain():
         fit.tanh_limit([0.1, 0.2, 0.3], [3.0, 3.0, 3.1])
 
 
+@pytest.mark.parametrize("limit, knee", [(0.6, 0.0), (0.7, 0.25)])
+def test_knee_limit_recovers_limit_and_knee(limit, knee):
+    amplitude = np.array([0.05, 0.25, 0.45, 0.65, 0.85])
+    gain = 0.4 * fit.tanh_gain(amplitude / limit, knee)
+    intercept = math.sqrt(4 / (3 * (1 / 3 - knee) / limit ** 2))
+    found, found_knee, residual = fit.knee_limit(amplitude, gain, intercept)
+    assert found == pytest.approx(limit, rel=2e-3)
+    assert found_knee == pytest.approx(knee, abs=2e-3)
+    assert residual < 0.01
+
+
+def test_knee_limit_stops_at_a_plain_tanh():
+    # an intercept below that of the tanh through the steps would need a negative knee
+    amplitude = np.array([0.05, 0.25, 0.45, 0.65, 0.85])
+    gain = 0.4 * fit.tanh_gain(amplitude / 0.6)
+    limit, knee, residual = fit.knee_limit(amplitude, gain, 0.8)
+    assert limit == pytest.approx(0.4, rel=1e-6) and knee == pytest.approx(0, abs=1e-9)
+    assert residual > 0.3
+
+
+def test_knee_limit_refuses_no_intercept():
+    with pytest.raises(runlog.MeasureError):
+        fit.knee_limit([0.1, 0.2, 0.3], [3.0, 2.9, 2.7], 0.0)
+
+
+def twotone_file(path, drive, intercept, ohms=570.0):
+    """Mixer output and IF port of a chain with a cubic limit, driven by two tones of this amplitude."""
+    time = np.arange(79e-9, 180e-9 + 1e-13, 20e-12)
+    mix = drive * (np.sin(2 * np.pi * 140e6 * time) + np.sin(2 * np.pi * 150e6 * time + 0.5))
+    output = 0.17 * (mix - 4 / (3 * intercept ** 2) * mix ** 3)
+    write_waveforms(path, time, {"v(tone_amp)": np.full_like(time, drive / ohms),
+                                 "v(xa.mix_p)": 1.3 + mix / 2, "v(xa.mix_n)": 1.3 - mix / 2,
+                                 "v(if_p)": 1.35 + output / 2, "v(if_n)": 1.35 - output / 2})
+
+
+@pytest.mark.parametrize("drives", [(0.09, 0.18), (0.18, 0.09)])
+def test_chain_intercept_of_a_cubic_in_either_order(tmp_path, drives):
+    for run, drive in enumerate(drives, 1):
+        twotone_file(tmp_path / f"model_twotone_{run}.dat", drive, 2.9)
+    intercept, slope = model.chain_intercept(tmp_path)
+    assert intercept == pytest.approx(2.9, rel=0.02)
+    assert slope == pytest.approx(3, abs=0.05)
+
+
+def test_chain_intercept_without_a_run_fails(tmp_path):
+    twotone_file(tmp_path / "model_twotone_1.dat", 0.09, 2.9)
+    with pytest.raises(runlog.MeasureError):
+        model.chain_intercept(tmp_path)
+
+
 def test_compression_figures_from_stepped_tones(tmp_path):
-    rf_limit, low_limit, high_limit, ohms = 0.3, 0.6, 0.2, 500.0
+    rf_limit, low_limit, low_knee, high_limit, ohms = 0.3, 0.7, 0.25, 0.2, 500.0
 
     time = np.arange(0, 15.5e-9, 5e-12)
     emf = np.interp(time, [0, 3.1e-9, 3.11e-9, 6.2e-9, 6.21e-9, 9.3e-9, 9.31e-9, 12.4e-9, 12.41e-9],
@@ -155,13 +205,15 @@ def test_compression_figures_from_stepped_tones(tmp_path):
     current = np.array([0.1e-3, 0.5e-3, 0.9e-3, 1.3e-3, 1.7e-3] * 2)[np.minimum(steps, 9)]
     high = steps >= 5
     limit = np.where(high, high_limit, low_limit)
-    drive = ohms * current * np.sin(2 * np.pi * 140e6 * time)
-    output = np.where(high, 0.5, 0.1) * limit * np.tanh(drive / limit)
+    knee = np.where(high, 0.0, low_knee)
+    drive = ohms * current * np.sin(2 * np.pi * 140e6 * time) / limit
+    output = np.where(high, 0.5, 0.1) * limit * np.tanh(drive + knee * drive ** 3)
     write_waveforms(tmp_path / "model_if.dat", time, {"v(if_amp)": current, "v(range)": np.where(high, 1.8, 0.0),
                                                       "v(if_p)": 1.3 + output / 2, "v(if_n)": 1.3 - output / 2})
 
-    found = model.compression_figures(tmp_path, ohms)
-    assert found == pytest.approx((rf_limit, low_limit, high_limit), rel=0.01)
+    intercept = math.sqrt(4 / (3 * (1 / 3 - low_knee) / low_limit ** 2))
+    found = model.compression_figures(tmp_path, ohms, intercept)
+    assert found == pytest.approx((rf_limit, low_limit, low_knee, high_limit), rel=0.01)
 
 
 # ----------------------------------------------------------------------
@@ -235,12 +287,13 @@ def test_parameters_take_the_noisier_state(worse):
     quiet, noisy = 1.0e-9, 1.5e-9
     static, chain = block_figures(noisy if worse == "high" else quiet, noisy if worse == "low" else quiet)
     quad = (0.6 * 120 / 150 * abs(complex(550.0, -120.0)), 0.1, 11e-3)
-    values, nf_db = model.parameters(static, chain, quad, (0.3, 0.6, 0.2))
-    reference, _ = model.parameters(*block_figures(noisy, noisy), quad, (0.3, 0.6, 0.2))
+    values, nf_db = model.parameters(static, chain, quad, (0.3, 0.6, 0.2, 0.1))
+    reference, _ = model.parameters(*block_figures(noisy, noisy), quad, (0.3, 0.6, 0.2, 0.1))
     assert values["vn_psd"] == pytest.approx(reference["vn_psd"])
     assert values["gm_rf"] == pytest.approx(3.0 / 150)
     assert values["commutation"] == pytest.approx(0.6)
     assert values["gm_high"] == pytest.approx(0.012) and values["gm_low"] == pytest.approx(0.003)
+    assert (values["v_sat_low"], values["knee_low"], values["v_sat_high"]) == (0.6, 0.2, 0.1)
     assert values["g_fix"] == pytest.approx(7e-4, rel=1e-3)
     assert values["c_out"] == pytest.approx(2e-4 / (2 * math.pi * 140e6))
 
