@@ -12,9 +12,10 @@ from . import runlog
 
 TONES_HZ = (140e6, 150e6)
 PRODUCTS_HZ = (130e6, 160e6)
-# Only products of order 10 and above fall on these bins, so at the
-# levels of the bench they hold the simulator's numerical floor.
-QUIET_HZ = (50e6, 60e6, 70e6, 80e6, 210e6, 220e6, 230e6)
+# Only products of order 11 and above fall on these bins, so at the
+# levels of the bench they hold the numerical floor, and any leak of a
+# bias still settling across the window, next to the products.
+QUIET_HZ = (80e6, 90e6, 200e6, 210e6)
 WINDOW = (80e-9, 180e-9)
 FLOOR_MARGIN_DB = 10.0
 GRID_S = 1e-12

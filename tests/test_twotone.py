@@ -84,8 +84,9 @@ def test_intercept_in_either_order():
 def test_intercept_fails_at_the_numerical_floor():
     quiet = level(-27)
     assert quiet[3] < 1e-7
+    twotone.intercept([level(-27, noise=2e-5), level(-21)])
     with pytest.raises(runlog.MeasureError, match="floor"):
-        twotone.intercept([level(-27, noise=2e-4), level(-21)])
+        twotone.intercept([level(-27, noise=6e-4), level(-21)])
 
 
 def test_intercept_refuses_equal_levels_or_a_large_signal():
