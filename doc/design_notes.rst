@@ -427,3 +427,38 @@ extracted.
    into node_a and out of node_b with the LO running, compares the IF
    current with that of the held quad, and takes c from the ratio (0.59
    to 0.62 over the corners), which brings the error under 0.5 dB.
+
+8.2 IIP3 from the compression steps
+   The tanh limits fitted to the static compression steps gave a model
+   IIP3 of -2.1 dBm at tt and -3.9 dBm at ss_cold. The two-tone bench
+   (twotone, two copies of the analog macro at -27 and -21 dBm per tone)
+   gives +0.72 and +0.71 dBm at tt and -0.48 and -0.81 dBm at ss_cold,
+   with products rising 3.0 and 3.2 dB per dB of tone. The low-range IF
+   chain has a harder knee than tanh. Its gain falls by 0.08 dB at
+   0.5 mA into the mixer output and by 1.9 dB at 1.7 mA, so a tanh drawn
+   through all five steps overstates its cubic term. A knee fitted to
+   the five steps alone, tried on the tt and ss_cold step data, swung to
+   +2.5 and +3.9 dBm, because the steps hardly bound the small-signal
+   term. The model bench now runs the IF chain with the quad held
+   (model_twotone), with two currents at 140 and 150 MHz pushed into the
+   mixer output at 0.16 and 0.32 mA per tone, and reads the intercept at
+   the mixer output from the products at 130 and 160 MHz (2.9 V at tt,
+   2.5 V at ss_cold). The low-range VGA limit is now
+   v_sat tanh(u + knee u^3), whose cubic term is set by that intercept
+   and whose v_sat is fitted to the steps (knee 0.25 at tt and ss_cold,
+   0.07 to 0.27 over the corners). The model IIP3 is now +0.39 dBm at tt
+   and -0.89 dBm at ss_cold. The block run adds 15 to 17 CPU s to the
+   model bench at each corner.
+
+8.3 Floor of the two-tone reading
+   The first floor estimate took the largest of the bins from 50 to
+   80 MHz and from 210 to 230 MHz. In the block run the bias is still
+   settling across the window, and that drift leaks into every bin with
+   a level that falls with frequency, so the low bins left the products
+   at ff_cold only 10.9 dB above the floor, against a margin of 10 dB.
+   Fitting a ramp together with the tones did not help, because the
+   tones left out of the fit (10, 280 to 300 MHz) leaked into the ramp,
+   and the margin at ff_hot fell to 11.2 dB. The floor is now read at 80,
+   90, 200 and 210 MHz, next to the products, where only products of
+   order 11 and above fall. The least margin is 15.1 dB (ff_cold, lower
+   level) in the block run and 23.5 dB (tt, -27 dBm) on the whole macro.
