@@ -454,11 +454,15 @@ extracted.
    The first floor estimate took the largest of the bins from 50 to
    80 MHz and from 210 to 230 MHz. In the block run the bias is still
    settling across the window, and that drift leaks into every bin with
-   a level that falls with frequency, so the low bins left the products
-   at ff_cold only 10.9 dB above the floor, against a margin of 10 dB.
-   Fitting a ramp together with the tones did not help, because the
-   tones left out of the fit (10, 280 to 300 MHz) leaked into the ramp,
-   and the margin at ff_hot fell to 11.2 dB. The floor is now read at 80,
-   90, 200 and 210 MHz, next to the products, where only products of
-   order 11 and above fall. The least margin is 15.1 dB (ff_cold, lower
-   level) in the block run and 23.5 dB (tt, -27 dBm) on the whole macro.
+   a level that falls with frequency, so the low bins left the
+   lower-level products at ff_cold only 10.9 dB above the floor, against
+   a margin of 10 dB. A ramp fitted together with the tones removes the
+   drift only when every large tone is in the fit, because any tone left
+   out leaks into the ramp. In the block run, with the second-order,
+   fifth-order and harmonic bins added to the fit, the margins rose to
+   46 dB and more, but on the whole macro the same fit lowered the margin
+   at tt (-27 dBm) from 23.5 to 12.7 dB. The reading stays an
+   exact-period DFT, and the floor is now read at 80, 90, 200 and
+   210 MHz, next to the products, where only products of order 11 and
+   above fall. The least margin is 15.1 dB (ff_cold, lower level) in the
+   block run and 23.5 dB (tt, -27 dBm) on the whole macro.
