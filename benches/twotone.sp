@@ -12,8 +12,8 @@ algmix two-tone intercept, low range, minimum gain
 * Tone levels
 * ----------------------------------------------------------------------
 * Two copies of the macro run side by side, one for each level, so they
-* share one settling time. Below -27 dBm per tone the third-order
-* products reach the simulator's numerical floor.
+* share one settling time. At -30 dBm per tone the third-order products
+* sit at the simulator's numerical floor, so the lower level is -27 dBm.
 
 .param plow=-27
 .param phigh=-21
