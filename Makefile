@@ -13,7 +13,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings rc swing flow gatelevel clean
+.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings rc swing twotone flow gatelevel clean
 
 all: netlist
 
@@ -157,6 +157,17 @@ swing: netlist
 	    grep -h -E '^(pin_[0-9]+|vout_[0-9]+|gain_db_1|margin_[a-z0-9]+_min) ' \
 	        build/swing/spec/out_compression/$$corner/run.log; \
 	    cat build/swing/spec/out_compression/$$corner/post.log; done
+
+# ----------------------------------------------------------------------
+# Two-tone intercept on transistors, outside CI
+# ----------------------------------------------------------------------
+# Two tone levels in one deck at tt and ss_cold, beside the model's
+# IIP3 row. Each corner prints its IIP3 at both levels and the slope of
+# the third-order products.
+
+twotone: netlist
+	signoff sim signoff/algmix.toml twotone --corner tt,ss_cold --samples 0 --out build/twotone
+	@for corner in tt ss_cold; do echo "== $$corner"; cat build/twotone/spec/twotone/$$corner/post.log; done
 
 # ----------------------------------------------------------------------
 # Sequencer flow and gate-level wake, outside CI
