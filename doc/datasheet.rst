@@ -105,6 +105,51 @@ it always running. These two runs were made on the schematic of the
 previous core with `signoff sim signoff/algmix.toml wake --corner ss_hot
 --at ref_ton=...`, on the earlier wake bench, and no row holds them.
 
+3.2 Views and external parts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro is delivered in the views below. The SPICE view is a
+subcircuit named algmix, with its pins in this order: vdd vss rf_in
+lo_in_p lo_in_n lo_hold lo_state vctl range iref en clk rst_n if_p if_n
+ready.
+
+=================  ===========================================  ==========================
+View               Contents                                     Source
+=================  ===========================================  ==========================
+Schematic          leaf cells algmix_core, mixer_load, vga,     xschem/
+                   lo_buffer, bias
+SPICE              subcircuit algmix (kit buffers, clock gate,  spice/algmix.spice
+                   sequencer) over algmix_analog (leaves,
+                   L_in, wire loads)
+Layout             algmix_core, drawn; the other leaves are     layout/algmix_core.tcl
+                   schematics                                   (`make layout`)
+RTL                sequencer, SystemVerilog                     rtl/sequencer.sv
+Routed sequencer   sky130_fd_sc_hd cells, OpenROAD flow         flow/ (`make flow`)
+Model              Verilog-A module algmix (vdd vss rf_in vctl  model/algmix.va
+                   range if_p if_n), driven at the IF
+=================  ===========================================  ==========================
+
+The parts below are placed outside the macro. Every bench places them as
+the table gives. In the SPICE view L_in sits inside algmix_analog, as an
+ideal inductor with its series resistance, because the kit has no
+inductor model, and it must be removed there when the real inductor is
+placed outside.
+
+==================  ==========================================================
+Part                Value and place
+==================  ==========================================================
+L_in                8.2 nH with Q 8 at 2.44 GHz (15.7 ohm series), from rf_in
+                    to vss. It tunes out the input capacitance and carries
+                    the CG current (about 2.2 mA at tt) to vss.
+RF DC block         100 pF in series between the 50 ohm source and rf_in, so
+                    the source takes none of the CG current
+IF load             2 kohm in parallel with 0.5 pF, differential
+LO source           2.30 GHz, 0.4 V peak each side behind 50 ohm; the macro
+                    couples it through its own MIMs
+Reference           20 uA sourced into iref by a pMOS mirror, running
+                    whenever en can rise (section 3.1)
+==================  ==========================================================
+
 4. Operating conditions
 -----------------------
 

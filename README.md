@@ -83,12 +83,23 @@ signoff/algmix_core.toml`). `make layout-plot` draws the picture below.
 
 ## Use
 
-The project needs these tools on the machine: `signoff` (the sign-off
-command, installed and tested on this machine type), ngspice with XSPICE and
-d_cosim, xschem, Magic, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and Python 3
-with the packages in requirements.txt. `signoff` judges the project, and only
-its last line SIGNOFF PASS is signed off. While rows or parts stand in
-signoff/pending its verdict is SIGNOFF OPEN.
+The project needs the tools below on the machine. `signoff` judges the
+project, and only its last line SIGNOFF PASS is signed off. While rows or
+parts stand in signoff/pending its verdict is SIGNOFF OPEN.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the sign-off command, installed and tested on this machine type |
+| ngspice with XSPICE and d_cosim | every bench |
+| xschem | netlists of the leaf cells |
+| Magic | the core's layout script, and extraction in signoff |
+| Netgen | LVS in signoff |
+| KLayout, with its Python module | DRC in signoff, the layout picture |
+| Icarus Verilog | the sequencer in the benches and its testbench |
+| OpenVAF | the Verilog-A model |
+| Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` | the sequencer's flow |
+| the SKY130 kit under `PDK_ROOT` | models, cells, generators and rule decks |
+| Python 3 with the packages in requirements.txt | measurements, model fit, plots |
 
 Two commands do all the set-up on a fresh machine and run the work:
 
