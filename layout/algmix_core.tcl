@@ -2,32 +2,58 @@
 # algmix_core.tcl: layout of the transconductor and switching quad
 # ======================================================================
 # Run by `make layout` (Magic in batch, from the project's root); writes
-# build/layout/algmix_core.gds. Every device comes from the kit's own
+# build/layout/algmix_core.gds and, into its log, the drawn widths and
+# cut counts of every DC path. Every device comes from the kit's own
 # generators in sky130A.tcl; this script only places them and draws
-# straight wires: m2 across, m3 up and down, m4 to the MIM top plates.
+# straight wires: m2 across, m3 up and down, m4 straps and MIM plates.
 #
-#   y 8 up     CC (rf_in | cs_gate)   CIN (rf_in | vss)   CBYP (vb_cg | vss)
-#   y 2 to 7   m2 tracks: mix_p mix_n lo_p lo_n vb_cg cs_gate (quad);
-#              cs_gate (CS)
-#   y 0        CG | quad: dummy D A B C C B A D dummy | CS | RG
-#   y -2 to -5 m2 tracks: node_b node_a vss
-
-# ----------------------------------------------------------------------
-# Device sizes, as in xschem/algmix_core.sch (um); one edit resizes
-# ----------------------------------------------------------------------
-#             W      L      nf
-set MCG  {    80     0.15   40 }
-set MCS  {    160    0.15   80 }
-set MQ   {    24     0.15   12 }   ;# each of MQ1 to MQ4, in two units
-set MDUM {    4      0.15   2  }   ;# quad end dummies, all on vss
-#             W      L
-set CBYP {    30     30 }
-set CC   {    30     30 }
-set CIN  {    10     10 }
-set RG   {    0.35   2  }
+#   y 18 up     CC (rf_in | cs_gate)   CIN (rf_in | vss)   CBYP (vb_cg | vss)
+#   y 12 to 16  m4 straps: cs_gate, vb_cg
+#   y 2 to 11   m2 tracks over the quad: mix_p mix_n vss lo_p lo_n vss
+#   y 0         CG | quad: dummy D A B C C B A D dummy | CS | RG
+#   y -2 to -10 m2 tracks: node_b node_a vss
 
 drc off
 snap internal
+
+# ----------------------------------------------------------------------
+# Device sizes, from the schematic netlist that LVS reads
+# ----------------------------------------------------------------------
+
+set netlist build/lvs/algmix_core.spice
+if {[catch {open $netlist} chan]} {error "algmix_core: $netlist is missing; run make netlist"}
+while {[gets $chan line] >= 0} {
+    if {![regexp {^X(\S+)\s.*\s(sky130_fd_pr__\S+)(.*)$} $line -> name model rest]} continue
+    set dev($name) [dict create model $model]
+    foreach {-> key value} [regexp -all -inline {(\w+)=(\S+)} $rest] {
+        dict set dev($name) [string tolower $key] $value
+    }
+    # res_high_po_0p35 and its kin carry their width in the model name
+    if {[regexp {_(\d+)p(\d+)$} $model -> whole part]} {dict set dev($name) w $whole.$part}
+}
+close $chan
+
+proc size {name args} {
+    global dev
+    if {![info exists dev($name)]} {error "algmix_core: $name is not in the netlist"}
+    lmap key $args {
+        if {![dict exists $dev($name) $key]} {error "algmix_core: $name has no $key"}
+        dict get $dev($name) $key
+    }
+}
+#                     W      L      nf
+set MCG  [size MCG  w l nf]
+set MCS  [size MCS  w l nf]
+set MQ   [size MQ1  w l nf]   ;# each of MQ1 to MQ4, in two units
+foreach q {MQ2 MQ3 MQ4} {
+    if {[size $q w l nf] ne $MQ} {error "algmix_core: $q differs from MQ1, the quad is drawn alike"}
+}
+set MDUM [list [expr {2 * [lindex $MQ 0] / [lindex $MQ 2]}] [lindex $MQ 1] 2] ;# end dummies, on vss
+#                     W      L
+set CBYP [size CBYP w l]
+set CC   [size CC   w l]
+set CIN  [size CIN  w l]
+set RG   [size RG   w l]
 
 # ----------------------------------------------------------------------
 # Helpers
@@ -41,20 +67,54 @@ proc rect {layer x0 y0 x1 y1} {
 }
 proc sq {layer x y a} {rect $layer [expr {$x-$a/2.}] [expr {$y-$a/2.}] [expr {$x+$a/2.}] [expr {$y+$a/2.}]}
 
+# Cut arrays: Magic fills a contact area with cuts of the given size and
+# space, a border in from its edge, so the area is sized for nx by ny
+#              border cut   space
+array set cut {mcon {0     0.17  0.19}
+               via1 {0.055 0.15  0.17}
+               via2 {0.04  0.2   0.2}
+               via3 {0.06  0.2   0.2}}
+proc span {layer n} {
+    lassign $::cut($layer) border size space
+    expr {2 * $border + $n * $size + ($n - 1) * $space}
+}
+proc cuts {layer length} {
+    lassign $::cut($layer) border size space
+    expr {int(($length - 2 * $border + $space) / ($size + $space) + 1e-6)}
+}
+proc via {layer x y nx ny} {
+    set a [span $layer $nx]; set b [span $layer $ny]
+    rect $layer [expr {$x-$a/2.}] [expr {$y-$b/2.}] [expr {$x+$a/2.}] [expr {$y+$b/2.}]
+}
+
+# DC path record: the narrowest width of each metal, the fewest cuts at
+# one site of each cut layer, and how many such sites share the current
+proc note {path layer value {sites ""}} {
+    global paths count
+    if {[dict exists $paths $path $layer]} {set value [expr {min($value, [dict get $paths $path $layer])}]}
+    dict set paths $path $layer $value
+    if {$sites ne ""} {set count($path,$layer) $sites}
+}
+set paths [dict create]
+
 # via1 with an m1 pad: a 0.23 gate bar or a 0.17 ring is too thin (via.5a)
 proc v1 {x y} {
     rect m1 [expr {$x-0.25}] [expr {$y-0.13}] [expr {$x+0.25}] [expr {$y+0.13}]
     sq via1 $x $y 0.26
 }
-# m1 up to m3 at a point (gate bar); from li up (tap ring)
-proc up13 {x y} {v1 $x $y; sq m2 $x $y 0.4; sq via2 $x $y 0.32}
-proc tap13 {x y} {sq mcon $x $y 0.17; up13 $x $y}
-# m3 stub from y0 to y1, with a via2 onto the m2 at each listed end
-proc stub {x y0 y1 {vias {}}} {
-    rect m3 [expr {$x-0.2}] [expr {min($y0,$y1)-0.2}] [expr {$x+0.2}] [expr {max($y0,$y1)+0.2}]
-    foreach y $vias {sq via2 $x $y 0.32}
+# m1 up to m3 at a point (gate bar); from li up (tap ring). The m2 pad
+# is 0.3 tall so that it keeps 0.14 from a quad bar.
+proc up13 {x y} {
+    v1 $x $y
+    rect m2 [expr {$x-0.2}] [expr {$y-0.15}] [expr {$x+0.2}] [expr {$y+0.15}]
+    sq via2 $x $y 0.28
 }
-proc track {y x0 x1 {w 0.4}} {rect m2 $x0 [expr {$y-$w/2.}] $x1 [expr {$y+$w/2.}]}
+proc tap13 {x y} {sq mcon $x $y 0.17; up13 $x $y}
+# m3 stub of width w from y0 to y1
+proc stub {x y0 y1 {w 0.4}} {
+    rect m3 [expr {$x-$w/2.}] [expr {min($y0,$y1)-0.2}] [expr {$x+$w/2.}] [expr {max($y0,$y1)+0.2}]
+}
+proc track {y x0 x1 {w 0.4} {layer m2}} {rect $layer $x0 [expr {$y-$w/2.}] $x1 [expr {$y+$w/2.}]}
 proc pin {name layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
@@ -79,53 +139,85 @@ proc put {cell x y {flip 0}} {
 # The nfet generator at L 0.15 shares diffusion contacts between
 # fingers at a 0.48 pitch, the outer set (both ends and every second
 # strip) being its drains; gate contacts alternate bottom (even fingers)
-# and top, 0.16 to 0.39 past the diffusion; its tap ring is li only,
-# 0.57 past the end strips and 0.785 past the diffusion, with m1 on the
-# sides for the ties between rings. Each strip gets m1 on the half
-# towards its own m2 bar only, which halves the drain-source wiring
-# capacitance of a row (33 to 17 fF on the CS).
+# and top, 0.16 to 0.39 past the diffusion, and L 0.15 leaves no room
+# for both, so the gates are strapped on m1 bars at both ends instead.
+# Its tap ring is li only, 0.57 past the end strips and 0.785 past the
+# diffusion, with m1 on the sides for the ties between rings. Each strip
+# gets m1 on the half towards its own m2 bar only, which halves the
+# drain-source wiring capacitance of a row (33 to 17 fF on the CS).
 set p 0.48
 proc wf {dev} {expr {[lindex $dev 0] / double([lindex $dev 2])}}
-proc fetgen {cell dev nf guard {up outer}} {
-    set a [expr {$up eq "outer" ? {viadrn -40 viasrc +40} : {viadrn +40 viasrc -40}}]
+proc cover {kind} {expr {$kind eq "quad" ? 48 : 40}}
+proc fetgen {cell dev nf guard {up outer} {kind row}} {
+    set c [cover $kind]
+    set a [expr {$up eq "outer" ? [list viadrn -$c viasrc $c] : [list viadrn $c viasrc -$c]}]
     gen $cell sky130_fd_pr__nfet_01v8 [concat [list w [wf $dev] l [lindex $dev 1] \
         nf $nf guard $guard viagl 50 viagr 50] $a]
 }
-# bars: the upper m2 bar spans y 0.25 to w/2-0.25, the lower one
-# mirrored, 0.41 clear of the gate bars (less Miller capacitance)
-proc ybar {w} {expr {$w / 4.}}
+# Bar span from the row's middle line, in um: 0.25 to w/2-0.25 keeps the
+# CG and CS bars 0.41 clear of the gate bars (less Miller capacitance).
+# A held quad unit carries its node's whole current, so its bars span
+# nearly the half strip for three mcon and three via1 cuts a strip.
+proc bars {w {kind row}} {
+    set h [expr {$w / 2.}]
+    expr {$kind eq "quad" ? [list 0.07 [expr {$h - 0.03}]] : [list 0.25 [expr {$h - 0.25}]]}
+}
 # Wiring inside one row of nf fingers centred on x: via1 on every strip,
 # one strip set to each m2 bar, m1 bars over the top and bottom gate
 # contacts. A dummy (up = all) takes one m2 plate over everything.
-proc rowwire {x nf w {up outer}} {
+proc rowwire {x nf w paths {up outer} {kind row}} {
     global p
     set h [expr {$w / 2.}]
     set e [expr {$nf * $p / 2.}]
+    lassign [bars $w $kind] b0 b1
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$x - $e + $k * $p}]
         set s [expr {(($k % 2 == 0) == ($up ne "inner")) ? 1 : -1}]
-        rect via1 [expr {$xs-0.13}] [expr {$s*0.25}] [expr {$xs+0.13}] [expr {$s*($h-0.25)}]
+        rect via1 [expr {$xs-0.13}] [expr {$s*$b0}] [expr {$xs+0.13}] [expr {$s*$b1}]
+        if {$kind eq "quad"} {
+            rect m1 [expr {$xs-0.13}] [expr {$s*($b0-0.09)}] [expr {$xs+0.13}] [expr {$s*($b1+0.035)}]
+        }
+    }
+    set strip [expr {$kind eq "quad" ? 0.26 : 0.23}]
+    set ncon  [cuts mcon [expr {[cover $kind] * $w / 100.}]]
+    foreach path $paths side {drain source} {
+        if {$path eq ""} continue
+        set n [expr {$nf / 2 + (($side eq "drain") == ($up eq "outer"))}]
+        note $path m1   $strip $n
+        note $path mcon $ncon  $n
+        note $path via1 [cuts via1 [expr {$b1 - $b0}]] $n
     }
     foreach s {1 -1} {
         rect m1 [expr {$x-$e+0.095}] [expr {$s*($h+0.16)}] [expr {$x+$e-0.095}] [expr {$s*($h+0.39)}]
         if {$up eq "all"} {v1 $x [expr {$s*($h+0.275)}]} \
-        else {rect m2 [expr {$x-$e-0.13}] [expr {$s*0.25}] [expr {$x+$e+0.13}] [expr {$s*($h-0.25)}]}
+        else {rect m2 [expr {$x-$e-0.16}] [expr {$s*$b0}] [expr {$x+$e+0.16}] [expr {$s*$b1}]}
     }
     if {$up eq "all"} {
         rect m2 [expr {$x-$e-0.13}] [expr {-$h-0.405}] [expr {$x+$e+0.13}] [expr {$h+0.405}]
     }
 }
-# gate stub at x: both gate bars up to the m2 track at yt
-proc gatestub {x w yt} {
+# gate stub at x: both gate bars up to y1, where the stub rises onto
+# the m2 track (layer m2) or the m4 strap (layer m4)
+proc gatestub {x w y1 layer} {
     set g [expr {$w / 2. + 0.275}]
     up13 $x $g; up13 $x [expr {-$g}]
-    stub $x [expr {-$g}] $yt [list $yt]
+    stub $x [expr {-$g}] $y1
+    if {$layer eq "m2"} {sq via2 $x $y1 0.28} else {via via3 $x $y1 1 1}
 }
-# stub from the upper (s = 1) or lower (s = -1) bar to the track at yt
-proc barstub {x w s yt {via 1}} {
-    set yb [expr {$s * [ybar $w]}]
-    sq via2 $x $yb 0.32
-    stub $x $yb $yt [expr {$via ? [list $yt] : {}}]
+# DC stub: from the upper (s = 1) or lower (s = -1) bar to y1 and on to
+# y2, 0.8 of m3 with 2 x ny via2 cuts on the bar and 2 x 2 on the track
+proc barstub {x w s y1 y2 path {kind row} {via 1}} {
+    lassign [bars $w $kind] b0 b1
+    set yb [expr {$s * ($b0 + $b1) / 2.}]
+    set ny [cuts via2 [expr {$b1 - $b0 - 0.09}]]
+    via via2 $x $yb 2 $ny
+    set d [expr {$y2 > $yb ? 1 : -1}]
+    set ends [list [expr {$yb - $d * ([span via2 $ny] / 2. + 0.03)}] [expr {$y2 + $d * 0.37}]]
+    rect m3 [expr {$x-0.4}] [tcl::mathfunc::min {*}$ends] [expr {$x+0.4}] [tcl::mathfunc::max {*}$ends]
+    if {$via} {via via2 $x $y1 2 2}
+    note $path m2 [expr {$b1 - $b0}]
+    note $path via2 [expr {2 * $ny}] [incr ::stubs($path)]
+    note $path m3 0.8
 }
 # n positions at pitch d, centred on x
 proc spread {x n d} {
@@ -137,25 +229,37 @@ proc spread {x n d} {
 # ----------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------
-# Rings stand 0.6 apart. Tracks are 0.4 wide at a 0.8 pitch; node_b, the
-# CS drain and the net whose capacitance costs most noise, runs next to
-# the row and away from vss. The MIM row starts 1.6 above the top track,
-# so that the top plates' via stacks keep 1.34 from each capm (capm.11).
+# Rings stand 0.6 apart. DC tracks are 2 um of m2 and vss 3 um (1.58
+# mA/um at 105 C). Over the quad each pair of lines (mix, lo) lies
+# between vss lines and every stub of a pair runs to the far line of
+# the pair, so both lines of a pair see the same wiring. The gate nets
+# run on m4 straps above; the MIM row starts 3 above the upper strap so
+# that the via3 of the CBYP tab keeps 1.34 from each capm (capm.11).
 load algmix_core -silent
 set w   [wf $MQ]
 set hr  [expr {$w / 2. + 0.87}]
 set hrc [expr {$hr - 0.085}] ;# ring contact line
-foreach i {0 1 2 3 4 5} {set T($i) [expr {$hr + 0.7 + 0.8 * $i}]}
-set B(nb)  [expr {-$hr - 0.7}]
-set B(na)  [expr {$B(nb) - 0.8}]
-set B(vss) [expr {$B(na) - 1.5}]
-set yM [expr {$T(5) + 1.6}]
+set T(mix_p)  [expr {$hr + 1.6}]
+set T(mix_n)  [expr {$hr + 4.2}]
+set T(vss1)   [expr {$hr + 6.0}]
+set T(lo_p)   [expr {$hr + 6.8}]
+set T(lo_n)   [expr {$hr + 7.6}]
+set T(vss2)   [expr {$hr + 8.4}]
+set T(vb_cg)  [expr {$hr + 10.6}]
+set T(cs_gate) [expr {$hr + 13.4}]
+set yM [expr {$T(cs_gate) + 1.0 + 3.0}]
+set B(node_b) [expr {-$hr - 1.6}]
+set B(node_a) [expr {$B(node_b) - 2.6}]
+set B(vss)    [expr {$B(node_a) - 3.1}]
+set mixtop [expr {$T(mix_n) + 0.6}]
+set lotop  $T(lo_n)
+set nodebottom [expr {$B(node_a) - 0.6}]
 
 set ncg [lindex $MCG 2]
 set ncs [lindex $MCS 2]
 set nq  [expr {[lindex $MQ 2] / 2}]
 set nd  [lindex $MDUM 2]
-set sg  0.62 ;# outer strip to outer strip between quad units: diffusions 0.33 apart
+set sg  1.0 ;# outer strip to outer strip between quad units, room for a tap tie
 
 set xcg [expr {$ncg * $p / 2. + 0.655}]
 set wq  [expr {(8 * $nq + 2 * $nd) * $p + 9 * $sg}]
@@ -168,21 +272,25 @@ set xrg [expr {$csr + 0.6 + 0.825}]
 set xend [expr {$xrg + 0.825}]
 
 # ----------------------------------------------------------------------
-# CG: source (outer) up into CC's bottom plate all along, drain down to
-# node_a at the end next to the quad only
+# CG: source (outer) up into CC's bottom plate, drain down to node_a,
+# both at every column; gates up to the vb_cg strap between columns
 # ----------------------------------------------------------------------
 fetgen algmix_core_mcg $MCG $ncg 1
 put algmix_core_mcg $xcg 0
-rowwire $xcg $ncg [wf $MCG]
+rowwire $xcg $ncg [wf $MCG] {node_a_cg rf_in_cg}
 set cgcols [spread $xcg [expr {int($ncg * $p / 2.4)}] 2.4]
-foreach x $cgcols {barstub $x [wf $MCG] 1 [expr {$yM + 0.5}] 0}
-foreach x [lrange $cgcols end-1 end] {barstub $x [wf $MCG] -1 $B(na)}
-set cggate [spread $xcg [expr {int($ncg * $p / 4.8)}] 4.8]
-foreach x $cggate {gatestub $x [wf $MCG] $T(4)}
+foreach x $cgcols {
+    barstub $x [wf $MCG] 1 [expr {$yM + 0.5}] [expr {$yM + 0.5}] rf_in_cg row 0
+    barstub $x [wf $MCG] -1 $B(node_a) $B(node_a) node_a_cg
+}
+set cggate [spread $xcg [expr {[llength $cgcols] - 1}] 2.4]
+foreach x $cggate {gatestub $x [wf $MCG] $T(vb_cg) m4}
 
 # ----------------------------------------------------------------------
 # Quad: units interleaved D A B C | C B A D, the right half mirrored, so
-# both LO phases, both pairs and both outputs share one centroid
+# both LO phases, both pairs and both outputs share one centroid. Each
+# unit has its gate stub in the middle and a drain and a source stub on
+# either side, so every lo line runs beside its own unit's mix line.
 # ----------------------------------------------------------------------
 #        drain  gate  source
 array set net {
@@ -191,29 +299,35 @@ array set net {
     C {mix_n lo_p node_b}
     D {mix_p lo_n node_b}
 }
-array set ty {mix_p 0 mix_n 1 lo_p 2 lo_n 3 node_a na node_b nb}
-fetgen algmix_core_mq $MQ $nq 0
+fetgen algmix_core_mq $MQ $nq 0 outer quad
 fetgen algmix_core_mdum $MDUM $nd 0
 set x [expr {$xq - $wq / 2.}]
 set gaps {}
 set ext {}
+set dums {}
 foreach u {DUM D A B C C B A D DUM} i {0 1 2 3 4 5 6 7 8 9} {
     set n [expr {$u eq "DUM" ? $nd : $nq}]
     set x [expr {$x + $n * $p / 2.}]
     set f [expr {$i >= 5}]
-    set s [expr {$f ? -1 : 1}]
     if {$u eq "DUM"} {
         put algmix_core_mdum $x 0 $f
-        rowwire $x $n $w all
-        sq via2 $x 0 0.32; stub $x 0 $B(vss) [list $B(vss)]
+        rowwire $x $n $w {} all
+        sq via2 $x 0 0.28
+        stub $x $B(vss) $T(vss2)
+        foreach y [list $B(vss) $T(vss1) $T(vss2)] {sq via2 $x $y 0.28}
+        lappend dums $x
     } else {
         put algmix_core_mq $x 0 $f
-        rowwire $x $n $w
+        rowwire $x $n $w {quad_drain quad_source} outer quad
         lassign $net($u) d g src
-        barstub [expr {$x - $s * 0.72}] $w 1 $T($ty($d))
-        barstub [expr {$x - $s * 0.72}] $w -1 $B($ty($src))
-        gatestub [expr {$x + $s * 0.72}] $w $T($ty($g))
-        lappend ext [expr {$x - 0.92}] [expr {$x + 0.92}]
+        foreach side {-0.9 0.9} {
+            set xs [expr {$x + $side}]
+            barstub $xs $w 1 $T($d) $mixtop quad_drain quad
+            barstub $xs $w -1 $B($src) $nodebottom quad_source quad
+        }
+        gatestub $x $w $T($g) m2
+        stub $x $T($g) $lotop
+        lappend ext [expr {$x - 1.3}] [expr {$x + 1.3}]
     }
     set x [expr {$x + $n * $p / 2. + $sg}]
     lappend gaps [expr {$x - $sg / 2.}]
@@ -228,17 +342,20 @@ load algmix_core -silent
 put algmix_core_qring $xq 0
 
 # ----------------------------------------------------------------------
-# CS: drain (inner) on the upper bar, to node_b at the end next to the
-# quad only; source (outer) on the lower bar, down to vss all along
+# CS: drain (inner) on the upper bar and source (outer) on the lower
+# bar, down to node_b and vss at alternate columns; gates up to the
+# cs_gate strap between columns
 # ----------------------------------------------------------------------
 fetgen algmix_core_mcs $MCS $ncs 1 inner
 put algmix_core_mcs $xcs 0
-rowwire $xcs $ncs [wf $MCS] inner
+rowwire $xcs $ncs [wf $MCS] {node_b_cs vss_cs} inner
 set cscols [spread $xcs [expr {int($ncs * $p / 2.4)}] 2.4]
-foreach x [lrange $cscols 0 1] {barstub $x [wf $MCS] 1 $B(nb)}
-foreach x [lrange $cscols 2 end] {barstub $x [wf $MCS] -1 $B(vss)}
-set csgate [spread $xcs [expr {int($ncs * $p / 4.8)}] 4.8]
-foreach x $csgate {gatestub $x [wf $MCS] $T(0)}
+foreach {xd xs} $cscols {
+    barstub $xd [wf $MCS] 1 $B(node_b) $B(node_b) node_b_cs
+    barstub $xs [wf $MCS] -1 $B(vss) $B(vss) vss_cs
+}
+set csgate [spread $xcs [expr {[llength $cscols] - 1}] 2.4]
+foreach x $csgate {gatestub $x [wf $MCS] $T(cs_gate) m4}
 
 # ----------------------------------------------------------------------
 # RG, upright: top end on cs_gate, bottom end is vb_cs
@@ -248,7 +365,8 @@ gen algmix_core_rg sky130_fd_pr__res_high_po_0p35 \
 put algmix_core_rg $xrg 0
 set rt [expr {[lindex $RG 1] / 2. + 1.0}] ;# middle of the top contact
 up13 $xrg $rt
-stub $xrg $rt $T(0) [list $T(0)]
+stub $xrg $rt $T(cs_gate)
+via via3 $xrg $T(cs_gate) 1 1
 rect m1 [expr {$xrg-0.125}] [expr {-$rt-0.5}] [expr {$xrg+0.125}] [expr {-$rt+0.5}]
 
 # ----------------------------------------------------------------------
@@ -268,44 +386,55 @@ foreach c {CC CIN CBYP} {put algmix_core_[string tolower $c] $mx($c) $my($c)}
 # CIN's top plate (rf_in) joins CC's bottom-plate m4 strip
 rect m4 [expr {$mx(CC) + [lindex $CC 0] / 2. + 0.43}] [expr {$yM + 1}] \
     [expr {$mx(CIN) - [lindex $CIN 0] / 2. - 0.3}] [expr {$yM + 9}]
-# top-plate tabs: CC down to the cs_gate track, CBYP to the vb_cg track
-proc tab {x yt ym} {
-    rect m4 [expr {$x-0.4}] [expr {$yt-0.3}] [expr {$x+0.4}] [expr {$ym+1.0}]
-    sq m3 $x $yt 0.5; sq via3 $x $yt 0.4; sq via2 $x $yt 0.32
+
+# top-plate tabs: CC straight down onto the cs_gate strap; CBYP down to
+# m3 over the cs_gate strap and up again onto the vb_cg strap
+set xtcc [expr {$mx(CC) + [lindex $CC 0] / 2. - 2.5}]
+set xtby [expr {$mx(CBYP) - $mw(CBYP) / 2. + 2.5}]
+rect m4 [expr {$xtcc-1.5}] [expr {$T(cs_gate)-1.0}] [expr {$xtcc+1.5}] [expr {$yM+1.0}]
+set ytab [expr {$T(cs_gate) + 2.0}]
+rect m4 [expr {$xtby-1.0}] [expr {$ytab-0.5}] [expr {$xtby+1.0}] [expr {$yM+1.0}]
+via via3 $xtby $ytab 4 2
+rect m3 [expr {$xtby-0.9}] [expr {$T(vb_cg)-0.5}] [expr {$xtby+0.9}] [expr {$ytab+0.5}]
+via via3 $xtby $T(vb_cg) 4 2
+
+# vss up into the bottom plates: CIN's from the upper vss line over the
+# quad, CBYP's from the CS ring between the gate stubs
+foreach x [spread $mx(CIN) 5 1.6] {
+    sq via2 $x $T(vss2) 0.28
+    stub $x $T(vss2) [expr {$yM + 0.5}]
 }
-set xtcc [expr {$mx(CC) + [lindex $CC 0] / 2. - 2.0}]
-set xtby [expr {$mx(CBYP) - $mw(CBYP) / 2. + 2.0}]
-tab $xtcc $T(5) $yM
-tab $xtby $T(4) $yM
-# vss up into the bottom plates of CIN and CBYP, from the tap rings
-set vtop {}
-foreach x $gaps {
-    if {abs($x - $mx(CIN)) < $mw(CIN) / 2. - 0.5 || $x > $xtby + 1.0} {lappend vtop $x}
+foreach x $cscols {
+    if {$x > $xtby + 1.5 && $x < $mx(CBYP) + $mw(CBYP) / 2. - 1.2} {
+        tap13 $x $hrc; stub $x $hrc [expr {$yM + 0.5}]
+    }
 }
-foreach x [spread $xcs 7 4.8] {
-    if {$x > $xtby + 1.0 && $x < $mx(CBYP) + $mw(CBYP) / 2. - 0.3} {lappend vtop $x}
-}
-foreach x $vtop {tap13 $x $hrc; stub $x $hrc [expr {$yM + 0.5}]}
 
 # ----------------------------------------------------------------------
-# Tracks, ring ties and vss
+# Tracks, straps, ring ties and vss
 # ----------------------------------------------------------------------
-# quad tracks span the quad's own stubs only
+# quad lines span the quad's own stubs; the vss lines reach the dummies
 set q0 [tcl::mathfunc::min {*}$ext]
 set q1 [tcl::mathfunc::max {*}$ext]
-foreach i {0 1 2 3} {track $T($i) $q0 $q1}
-track $T(4) [expr {[lindex $cggate 0] - 0.2}] [expr {$xtby + 0.3}]
-# cs_gate: over the quad on the top track, over CS and RG on the lowest
-set xj [expr {$qr + 0.3}]
-track $T(5) [expr {$xtcc - 0.3}] [expr {$xj + 0.2}]
-stub $xj $T(0) $T(5) [list $T(0) $T(5)]
-track $T(0) [expr {$xj - 0.2}] [expr {$xrg + 0.2}]
-track $B(nb) $q0 [expr {[lindex $cscols 1] + 0.2}]
-track $B(na) [expr {[lindex $cgcols end-1] - 0.2}] $q1
-track $B(vss) 0 $xend 1.0
+foreach t {mix_p mix_n} {track $T($t) [expr {$q0 - 0.8}] [expr {$q1 + 0.8}] 2.0}
+foreach t {lo_p lo_n}   {track $T($t) [expr {$q0 - 0.8}] [expr {$q1 + 0.8}]}
+foreach t {vss1 vss2} {track $T($t) [expr {[lindex $dums 0] - 0.3}] [expr {[lindex $dums 1] + 0.3}]}
+note quad_drain m2 2.0
+
+# gate straps on m4
+track $T(vb_cg)   [expr {[lindex $cggate 0] - 1.0}] [expr {$xtby + 1.0}] 2.0 m4
+track $T(cs_gate) [expr {$xtcc - 1.5}] [expr {$xrg + 1.0}] 2.0 m4
+
+# node and vss tracks under the rows
+track $B(node_b) $q0 [expr {[lindex $cscols end-1] + 0.4}] 2.0
+track $B(node_a) [expr {[lindex $cgcols 0] - 0.4}] $q1 2.0
+track $B(vss) 0 $xend 3.0
+foreach path {node_a_cg node_b_cs quad_source} {note $path m2 2.0}
+note vss_cs m2 3.0
+
 # ring bottoms down to vss: CG's ends, and between the quad units
 foreach x [concat [list 0.455 [expr {2*$xcg - 0.455}]] $gaps] {
-    tap13 $x [expr {-$hrc}]; stub $x [expr {-$hrc}] $B(vss) [list $B(vss)]
+    tap13 $x [expr {-$hrc}]; stub $x [expr {-$hrc}] $B(vss); sq via2 $x $B(vss) 0.28
 }
 # neighbouring rings joined on m1
 foreach x [list [expr {2*$xcg}] $qr $csr] {
@@ -315,16 +444,34 @@ foreach x [list [expr {2*$xcg}] $qr $csr] {
 # ----------------------------------------------------------------------
 # Ports, on metal in the top cell
 # ----------------------------------------------------------------------
-pin rf_in  m3 [lindex $cgcols 0] [expr {$T(5) + 0.8}]
-pin vb_cg  m2 [expr {[lindex $cggate 0] + 0.8}] $T(4)
+set xnode [expr {($qr + [lindex $cscols 0]) / 2.}]
+pin rf_in  m3 [lindex $cgcols [expr {[llength $cgcols] / 2}]] [expr {$yM - 0.5}]
+pin vb_cg  m4 [expr {[lindex $cggate 0] - 0.5}] $T(vb_cg)
 pin vb_cs  m1 $xrg [expr {-$rt}]
-pin lo_p   m2 [expr {$q0 + 0.4}] $T(2)
-pin lo_n   m2 [expr {$q0 + 0.4}] $T(3)
-pin mix_p  m2 [expr {$q1 - 0.4}] $T(0)
-pin mix_n  m2 [expr {$q1 - 0.4}] $T(1)
-pin node_a m2 [expr {[lindex $cgcols end] + 0.8}] $B(na)
-pin node_b m2 [expr {$xq}] $B(nb)
-pin vss    m2 1.2 $B(vss)
+pin lo_p   m2 [expr {$q0 - 0.4}] $T(lo_p)
+pin lo_n   m2 [expr {$q0 - 0.4}] $T(lo_n)
+pin mix_p  m2 [expr {$q1 + 0.4}] $T(mix_p)
+pin mix_n  m2 [expr {$q1 + 0.4}] $T(mix_n)
+pin node_a m2 [expr {2 * $xcg + 0.3}] $B(node_a)
+pin node_b m2 $xnode $B(node_b)
+pin vss    m2 $xcs $B(vss)
+
+# ----------------------------------------------------------------------
+# DC path table, from the dimensions above
+# ----------------------------------------------------------------------
+dict for {path layers} $paths {
+    set cols {}
+    foreach layer {m1 mcon via1 m2 via2 m3} {
+        if {![dict exists $layers $layer]} continue
+        set value [dict get $layers $layer]
+        if {[string match m? $layer]} {
+            lappend cols [format "%s width %.2f um" $layer $value]
+        } else {
+            lappend cols [format "%s %d cuts x %d" $layer $value $count($path,$layer)]
+        }
+    }
+    puts [format "path %-20s %s" $path [join $cols ", "]]
+}
 
 select top cell
 set bb [sky130::getbox]
