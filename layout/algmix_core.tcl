@@ -139,60 +139,79 @@ proc put {cell x y {flip 0}} {
 # The nfet generator at L 0.15 shares diffusion contacts between
 # fingers at a 0.48 pitch, the outer set (both ends and every second
 # strip) being its drains; gate contacts alternate bottom (even fingers)
-# and top, 0.16 to 0.39 past the diffusion, and L 0.15 leaves no room
-# for both, so the gates are strapped on m1 bars at both ends instead.
-# Its tap ring is li only, 0.57 past the end strips and 0.785 past the
-# diffusion, with m1 on the sides for the ties between rings. Each strip
-# gets m1 on the half towards its own m2 bar only, which halves the
-# drain-source wiring capacitance of a row (33 to 17 fF on the CS).
+# and top, 0.16 to 0.39 past the diffusion. Its tap ring is li only,
+# 0.57 past the end strips and 0.785 past the diffusion, with m1 on the
+# sides for the ties between rings. The outer strips of every row go to
+# the upper m2 bar and the inner ones to the lower bar. A drain strip
+# gets m1 and mcon on the half towards its own bar only, which halves
+# the drain-source wiring capacitance of a row (33 to 17 fF on the CS);
+# the CG and CS sources are contacted along the whole strip, to take
+# the li out of the source resistance.
 set p 0.48
 proc wf {dev} {expr {[lindex $dev 0] / double([lindex $dev 2])}}
-proc cover {kind} {expr {$kind eq "quad" ? 48 : 40}}
-proc fetgen {cell dev nf guard {up outer} {kind row}} {
-    set c [cover $kind]
-    set a [expr {$up eq "outer" ? [list viadrn -$c viasrc $c] : [list viadrn $c viasrc -$c]}]
-    gen $cell sky130_fd_pr__nfet_01v8 [concat [list w [wf $dev] l [lindex $dev 1] \
-        nf $nf guard $guard viagl 50 viagr 50] $a]
+#                 upper  lower (% of the strip with mcon)
+array set cover {cg    {90   40}
+                 cs    {90   40}
+                 quad  {48   48}
+                 dummy {40   40}}
+proc fetgen {cell dev nf guard kind} {
+    lassign $::cover($kind) up down
+    gen $cell sky130_fd_pr__nfet_01v8 [list w [wf $dev] l [lindex $dev 1] \
+        nf $nf guard $guard viagl 50 viagr 50 viadrn -$up viasrc $down]
 }
 # Bar span from the row's middle line, in um: 0.25 to w/2-0.25 keeps the
 # CG and CS bars 0.41 clear of the gate bars (less Miller capacitance).
 # A held quad unit carries its node's whole current, so its bars span
 # nearly the half strip for three mcon and three via1 cuts a strip.
-proc bars {w {kind row}} {
+proc bars {w kind} {
     set h [expr {$w / 2.}]
     expr {$kind eq "quad" ? [list 0.07 [expr {$h - 0.03}]] : [list 0.25 [expr {$h - 0.25}]]}
 }
+# CG and CS gates, contacted at both ends: a poly bar over the
+# generator's contact heads joins every finger end, and each end gets
+# its own licon and mcon up to the m1 bar. Each finger then sees about
+# 130 ohm in place of 590 ohm with one end contacted.
+proc gatebar {x nf h s} {
+    global p
+    set e [expr {$nf * $p / 2.}]
+    rect poly [expr {$x-$e+0.075}] [expr {$s*($h+0.11)}] [expr {$x+$e-0.075}] [expr {$s*($h+0.44)}]
+    rect li   [expr {$x-$e+0.075}] [expr {$s*($h+0.19)}] [expr {$x+$e-0.075}] [expr {$s*($h+0.36)}]
+    for {set j 0} {$j < $nf} {incr j} {
+        set xf [expr {$x - $e + ($j + 0.5) * $p}]
+        sq pc   $xf [expr {$s*($h+0.275)}] 0.17
+        sq mcon $xf [expr {$s*($h+0.275)}] 0.17
+    }
+}
 # Wiring inside one row of nf fingers centred on x: via1 on every strip,
-# one strip set to each m2 bar, m1 bars over the top and bottom gate
-# contacts. A dummy (up = all) takes one m2 plate over everything.
-proc rowwire {x nf w paths {up outer} {kind row}} {
+# the outer strips to the upper m2 bar and the inner ones to the lower,
+# m1 bars over the top and bottom gate contacts. A dummy takes one m2
+# plate over everything. paths names the DC paths of the two bars.
+proc rowwire {x nf w kind {paths {}}} {
     global p
     set h [expr {$w / 2.}]
     set e [expr {$nf * $p / 2.}]
     lassign [bars $w $kind] b0 b1
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$x - $e + $k * $p}]
-        set s [expr {(($k % 2 == 0) == ($up ne "inner")) ? 1 : -1}]
+        set s [expr {$k % 2 == 0 ? 1 : -1}]
         rect via1 [expr {$xs-0.13}] [expr {$s*$b0}] [expr {$xs+0.13}] [expr {$s*$b1}]
         if {$kind eq "quad"} {
             rect m1 [expr {$xs-0.13}] [expr {$s*($b0-0.09)}] [expr {$xs+0.13}] [expr {$s*($b1+0.035)}]
         }
     }
-    set strip [expr {$kind eq "quad" ? 0.26 : 0.23}]
-    set ncon  [cuts mcon [expr {[cover $kind] * $w / 100.}]]
-    foreach path $paths side {drain source} {
+    foreach path $paths c $::cover($kind) n [list [expr {$nf / 2 + 1}] [expr {$nf / 2}]] {
         if {$path eq ""} continue
-        set n [expr {$nf / 2 + (($side eq "drain") == ($up eq "outer"))}]
-        note $path m1   $strip $n
-        note $path mcon $ncon  $n
+        note $path m1   [expr {$kind eq "quad" ? 0.26 : 0.23}] $n
+        note $path mcon [cuts mcon [expr {$c * $w / 100.}]] $n
         note $path via1 [cuts via1 [expr {$b1 - $b0}]] $n
     }
     foreach s {1 -1} {
         rect m1 [expr {$x-$e+0.095}] [expr {$s*($h+0.16)}] [expr {$x+$e-0.095}] [expr {$s*($h+0.39)}]
-        if {$up eq "all"} {v1 $x [expr {$s*($h+0.275)}]} \
+        if {$kind in {cg cs}} {gatebar $x $nf $h $s}
+        if {$kind eq "dummy"} {v1 $x [expr {$s*($h+0.275)}]} \
         else {rect m2 [expr {$x-$e-0.16}] [expr {$s*$b0}] [expr {$x+$e+0.16}] [expr {$s*$b1}]}
     }
-    if {$up eq "all"} {
+    if {$kind eq "dummy"} {
         rect m2 [expr {$x-$e-0.13}] [expr {-$h-0.405}] [expr {$x+$e+0.13}] [expr {$h+0.405}]
     }
 }
@@ -204,9 +223,10 @@ proc gatestub {x w y1 layer} {
     stub $x [expr {-$g}] $y1
     if {$layer eq "m2"} {sq via2 $x $y1 0.28} else {via via3 $x $y1 1 1}
 }
-# DC stub: from the upper (s = 1) or lower (s = -1) bar to y1 and on to
-# y2, 0.8 of m3 with 2 x ny via2 cuts on the bar and 2 x 2 on the track
-proc barstub {x w s y1 y2 path {kind row} {via 1}} {
+# DC stub: from the upper (s = 1) or lower (s = -1) bar to the track at
+# y1 and on to y2, 0.8 of m3 with 2 x ny via2 cuts on the bar and 2 x 2
+# on the track
+proc barstub {x w s y1 y2 path kind {via 1}} {
     lassign [bars $w $kind] b0 b1
     set yb [expr {$s * ($b0 + $b1) / 2.}]
     set ny [cuts via2 [expr {$b1 - $b0 - 0.09}]]
@@ -229,31 +249,37 @@ proc spread {x n d} {
 # ----------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------
-# Rings stand 0.6 apart. DC tracks are 2 um of m2 and vss 3 um (1.58
-# mA/um at 105 C). Over the quad each pair of lines (mix, lo) lies
-# between vss lines and every stub of a pair runs to the far line of
-# the pair, so both lines of a pair see the same wiring. The gate nets
-# run on m4 straps above; the MIM row starts 3 above the upper strap so
-# that the via3 of the CBYP tab keeps 1.34 from each capm (capm.11).
+# Rings stand 0.6 apart. DC tracks are 2 um of m2 and the CS's vss 2.4
+# um (1.58 mA/um at 105 C). Over the quad each pair of lines (mix, lo)
+# lies between vss lines and every stub of a pair runs to the far line
+# of the pair, so both lines of a pair see the same wiring. The gate
+# nets run on m4 straps: low over their own rows, so that the gate
+# stubs stay short, and above the quad lines between the rows. The MIM
+# row starts 3 above the upper strap so that the via3 of the CBYP tab
+# keeps 1.34 from each capm (capm.11).
 load algmix_core -silent
 set w   [wf $MQ]
 set hr  [expr {$w / 2. + 0.87}]
 set hrc [expr {$hr - 0.085}] ;# ring contact line
-set T(mix_p)  [expr {$hr + 1.6}]
-set T(mix_n)  [expr {$hr + 4.2}]
-set T(vss1)   [expr {$hr + 6.0}]
-set T(lo_p)   [expr {$hr + 6.8}]
-set T(lo_n)   [expr {$hr + 7.6}]
-set T(vss2)   [expr {$hr + 8.4}]
-set T(vb_cg)  [expr {$hr + 10.6}]
+#                           over the quad
+set T(mix_p)   [expr {$hr + 1.6}]
+set T(mix_n)   [expr {$hr + 4.2}]
+set T(vss1)    [expr {$hr + 6.0}]
+set T(lo_p)    [expr {$hr + 6.8}]
+set T(lo_n)    [expr {$hr + 7.6}]
+set T(vss2)    [expr {$hr + 8.4}]
+set T(vb_cg)   [expr {$hr + 10.6}]
 set T(cs_gate) [expr {$hr + 13.4}]
+#                           over the CG and the CS
+set R(vb_cg)   [expr {$hr + 1.6}]
+set R(vss)     [expr {$hr + 1.8}]
+set R(cs_gate) [expr {$hr + 5.4}]
 set yM [expr {$T(cs_gate) + 1.0 + 3.0}]
-set B(node_b) [expr {-$hr - 1.6}]
-set B(node_a) [expr {$B(node_b) - 2.6}]
-set B(vss)    [expr {$B(node_a) - 3.1}]
+#                           under the rows
+set B(node_b)  [expr {-$hr - 1.6}]
+set B(node_a)  [expr {$B(node_b) - 3.6}]
+set B(vss)     [expr {$B(node_a) - 2.1}]
 set mixtop [expr {$T(mix_n) + 0.6}]
-set lotop  $T(lo_n)
-set nodebottom [expr {$B(node_a) - 0.6}]
 
 set ncg [lindex $MCG 2]
 set ncs [lindex $MCS 2]
@@ -272,19 +298,19 @@ set xrg [expr {$csr + 0.6 + 0.825}]
 set xend [expr {$xrg + 0.825}]
 
 # ----------------------------------------------------------------------
-# CG: source (outer) up into CC's bottom plate, drain down to node_a,
-# both at every column; gates up to the vb_cg strap between columns
+# CG: source up into CC's bottom plate, drain down to node_a, both at
+# every column; gates up to the vb_cg strap between columns
 # ----------------------------------------------------------------------
-fetgen algmix_core_mcg $MCG $ncg 1
+fetgen algmix_core_mcg $MCG $ncg 1 cg
 put algmix_core_mcg $xcg 0
-rowwire $xcg $ncg [wf $MCG] {node_a_cg rf_in_cg}
+rowwire $xcg $ncg [wf $MCG] cg {rf_in_cg node_a_cg}
 set cgcols [spread $xcg [expr {int($ncg * $p / 2.4)}] 2.4]
 foreach x $cgcols {
-    barstub $x [wf $MCG] 1 [expr {$yM + 0.5}] [expr {$yM + 0.5}] rf_in_cg row 0
-    barstub $x [wf $MCG] -1 $B(node_a) $B(node_a) node_a_cg
+    barstub $x [wf $MCG] 1 [expr {$yM + 0.5}] [expr {$yM + 0.5}] rf_in_cg cg 0
+    barstub $x [wf $MCG] -1 $B(node_a) $B(node_a) node_a_cg cg
 }
 set cggate [spread $xcg [expr {[llength $cgcols] - 1}] 2.4]
-foreach x $cggate {gatestub $x [wf $MCG] $T(vb_cg) m4}
+foreach x $cggate {gatestub $x [wf $MCG] $R(vb_cg) m4}
 
 # ----------------------------------------------------------------------
 # Quad: units interleaved D A B C | C B A D, the right half mirrored, so
@@ -299,8 +325,8 @@ array set net {
     C {mix_n lo_p node_b}
     D {mix_p lo_n node_b}
 }
-fetgen algmix_core_mq $MQ $nq 0 outer quad
-fetgen algmix_core_mdum $MDUM $nd 0
+fetgen algmix_core_mq $MQ $nq 0 quad
+fetgen algmix_core_mdum $MDUM $nd 0 dummy
 set x [expr {$xq - $wq / 2.}]
 set gaps {}
 set ext {}
@@ -311,22 +337,22 @@ foreach u {DUM D A B C C B A D DUM} i {0 1 2 3 4 5 6 7 8 9} {
     set f [expr {$i >= 5}]
     if {$u eq "DUM"} {
         put algmix_core_mdum $x 0 $f
-        rowwire $x $n $w {} all
+        rowwire $x $n $w dummy
         sq via2 $x 0 0.28
         stub $x $B(vss) $T(vss2)
         foreach y [list $B(vss) $T(vss1) $T(vss2)] {sq via2 $x $y 0.28}
         lappend dums $x
     } else {
         put algmix_core_mq $x 0 $f
-        rowwire $x $n $w {quad_drain quad_source} outer quad
+        rowwire $x $n $w quad {quad_drain quad_source}
         lassign $net($u) d g src
         foreach side {-0.9 0.9} {
             set xs [expr {$x + $side}]
             barstub $xs $w 1 $T($d) $mixtop quad_drain quad
-            barstub $xs $w -1 $B($src) $nodebottom quad_source quad
+            barstub $xs $w -1 $B($src) $B($src) quad_source quad
         }
         gatestub $x $w $T($g) m2
-        stub $x $T($g) $lotop
+        stub $x $T($g) $T(lo_n)
         lappend ext [expr {$x - 1.3}] [expr {$x + 1.3}]
     }
     set x [expr {$x + $n * $p / 2. + $sg}]
@@ -342,20 +368,20 @@ load algmix_core -silent
 put algmix_core_qring $xq 0
 
 # ----------------------------------------------------------------------
-# CS: drain (inner) on the upper bar and source (outer) on the lower
-# bar, down to node_b and vss at alternate columns; gates up to the
-# cs_gate strap between columns
+# CS: source up to the vss strap over the row, drain down to node_b,
+# both at every column; gates up to the cs_gate strap between columns.
+# Under CBYP the source stubs go on up into its bottom plate.
 # ----------------------------------------------------------------------
-fetgen algmix_core_mcs $MCS $ncs 1 inner
+fetgen algmix_core_mcs $MCS $ncs 1 cs
 put algmix_core_mcs $xcs 0
-rowwire $xcs $ncs [wf $MCS] {node_b_cs vss_cs} inner
+rowwire $xcs $ncs [wf $MCS] cs {vss_cs node_b_cs}
 set cscols [spread $xcs [expr {int($ncs * $p / 2.4)}] 2.4]
-foreach {xd xs} $cscols {
-    barstub $xd [wf $MCS] 1 $B(node_b) $B(node_b) node_b_cs
-    barstub $xs [wf $MCS] -1 $B(vss) $B(vss) vss_cs
+foreach x $cscols {
+    barstub $x [wf $MCS] 1 $R(vss) $R(vss) vss_cs cs
+    barstub $x [wf $MCS] -1 $B(node_b) $B(node_b) node_b_cs cs
 }
 set csgate [spread $xcs [expr {[llength $cscols] - 1}] 2.4]
-foreach x $csgate {gatestub $x [wf $MCS] $T(cs_gate) m4}
+foreach x $csgate {gatestub $x [wf $MCS] $R(cs_gate) m4}
 
 # ----------------------------------------------------------------------
 # RG, upright: top end on cs_gate, bottom end is vb_cs
@@ -365,8 +391,8 @@ gen algmix_core_rg sky130_fd_pr__res_high_po_0p35 \
 put algmix_core_rg $xrg 0
 set rt [expr {[lindex $RG 1] / 2. + 1.0}] ;# middle of the top contact
 up13 $xrg $rt
-stub $xrg $rt $T(cs_gate)
-via via3 $xrg $T(cs_gate) 1 1
+stub $xrg $rt $R(cs_gate)
+via via3 $xrg $R(cs_gate) 1 1
 rect m1 [expr {$xrg-0.125}] [expr {-$rt-0.5}] [expr {$xrg+0.125}] [expr {-$rt+0.5}]
 
 # ----------------------------------------------------------------------
@@ -398,16 +424,19 @@ via via3 $xtby $ytab 4 2
 rect m3 [expr {$xtby-0.9}] [expr {$T(vb_cg)-0.5}] [expr {$xtby+0.9}] [expr {$ytab+0.5}]
 via via3 $xtby $T(vb_cg) 4 2
 
-# vss up into the bottom plates: CIN's from the upper vss line over the
-# quad, CBYP's from the CS ring between the gate stubs
+# vss up into the bottom plates. CBYP's plate is the CG gate's AC
+# ground and CIN's the input's, so both reach the vss strap only beside
+# the pin, where no CS current flows under them; CIN's plate joins
+# CBYP's, and the quad's upper vss line joins CIN's.
+set xpin [expr {$xcs - 2.4}]
+foreach x [list [expr {$xpin - 1.2}] [expr {$xpin + 1.2}]] {
+    rect m3 [expr {$x-0.4}] $R(vss) [expr {$x+0.4}] [expr {$yM + 0.7}]
+}
+rect m3 [expr {$mx(CIN) + $mw(CIN) / 2. - 1.0}] [expr {$yM - 0.6}] \
+    [expr {$mx(CBYP) - $mw(CBYP) / 2. + 0.8}] [expr {$yM + 0.1}]
 foreach x [spread $mx(CIN) 5 1.6] {
     sq via2 $x $T(vss2) 0.28
     stub $x $T(vss2) [expr {$yM + 0.5}]
-}
-foreach x $cscols {
-    if {$x > $xtby + 1.5 && $x < $mx(CBYP) + $mw(CBYP) / 2. - 1.2} {
-        tap13 $x $hrc; stub $x $hrc [expr {$yM + 0.5}]
-    }
 }
 
 # ----------------------------------------------------------------------
@@ -421,19 +450,27 @@ foreach t {lo_p lo_n}   {track $T($t) [expr {$q0 - 0.8}] [expr {$q1 + 0.8}]}
 foreach t {vss1 vss2} {track $T($t) [expr {[lindex $dums 0] - 0.3}] [expr {[lindex $dums 1] + 0.3}]}
 note quad_drain m2 2.0
 
-# gate straps on m4
-track $T(vb_cg)   [expr {[lindex $cggate 0] - 1.0}] [expr {$xtby + 1.0}] 2.0 m4
-track $T(cs_gate) [expr {$xtcc - 1.5}] [expr {$xrg + 1.0}] 2.0 m4
+# gate straps on m4, low over their own rows, stepping up to run over
+# the quad lines in the gaps between the rings
+set xjg [expr {2 * $xcg + 0.3}]
+set xjs [expr {$qr + 0.3}]
+track $R(vb_cg)   [expr {[lindex $cggate 0] - 1.0}] [expr {$xjg + 1.0}] 2.0 m4
+rect m4 [expr {$xjg-1.0}] $R(vb_cg) [expr {$xjg+1.0}] $T(vb_cg)
+track $T(vb_cg)   [expr {$xjg - 1.0}] [expr {$xtby + 1.0}] 2.0 m4
+track $T(cs_gate) [expr {$xtcc - 1.5}] [expr {$xjs + 1.0}] 2.0 m4
+rect m4 [expr {$xjs-1.0}] $R(cs_gate) [expr {$xjs+1.0}] $T(cs_gate)
+track $R(cs_gate) [expr {$xjs - 1.0}] [expr {$xrg + 1.0}] 2.0 m4
 
-# node and vss tracks under the rows
-track $B(node_b) $q0 [expr {[lindex $cscols end-1] + 0.4}] 2.0
+# node tracks under the rows, vss over the CS and under everything
+track $B(node_b) $q0 [expr {[lindex $cscols end] + 0.4}] 2.0
 track $B(node_a) [expr {[lindex $cgcols 0] - 0.4}] $q1 2.0
-track $B(vss) 0 $xend 3.0
+track $R(vss) [expr {$qr + 0.6}] $xend 2.4
+track $B(vss) 0 $xend 1.0
 foreach path {node_a_cg node_b_cs quad_source} {note $path m2 2.0}
-note vss_cs m2 3.0
+note vss_cs m2 2.4
 
-# ring bottoms down to vss: CG's ends, and between the quad units
-foreach x [concat [list 0.455 [expr {2*$xcg - 0.455}]] $gaps] {
+# ring bottoms down to vss: CG's ends, the quad's ends
+foreach x [list 0.455 [expr {2*$xcg - 0.455}] [lindex $gaps 0] [lindex $gaps end]] {
     tap13 $x [expr {-$hrc}]; stub $x [expr {-$hrc}] $B(vss); sq via2 $x $B(vss) 0.28
 }
 # neighbouring rings joined on m1
@@ -444,17 +481,16 @@ foreach x [list [expr {2*$xcg}] $qr $csr] {
 # ----------------------------------------------------------------------
 # Ports, on metal in the top cell
 # ----------------------------------------------------------------------
-set xnode [expr {($qr + [lindex $cscols 0]) / 2.}]
 pin rf_in  m3 [lindex $cgcols [expr {[llength $cgcols] / 2}]] [expr {$yM - 0.5}]
-pin vb_cg  m4 [expr {[lindex $cggate 0] - 0.5}] $T(vb_cg)
+pin vb_cg  m4 [expr {[lindex $cggate 0] - 0.5}] $R(vb_cg)
 pin vb_cs  m1 $xrg [expr {-$rt}]
 pin lo_p   m2 [expr {$q0 - 0.4}] $T(lo_p)
 pin lo_n   m2 [expr {$q0 - 0.4}] $T(lo_n)
 pin mix_p  m2 [expr {$q1 + 0.4}] $T(mix_p)
 pin mix_n  m2 [expr {$q1 + 0.4}] $T(mix_n)
 pin node_a m2 [expr {2 * $xcg + 0.3}] $B(node_a)
-pin node_b m2 $xnode $B(node_b)
-pin vss    m2 $xcs $B(vss)
+pin node_b m2 [expr {($qr + [lindex $cscols 0]) / 2.}] $B(node_b)
+pin vss    m2 $xpin $R(vss)
 
 # ----------------------------------------------------------------------
 # DC path table, from the dimensions above
