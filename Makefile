@@ -55,9 +55,10 @@ build/sim/%.spice: build/netlist/%.spice
 # ----------------------------------------------------------------------
 # Magic in batch runs the script, which draws every device with the
 # kit's generators and writes the GDS. It takes about a second, so it is
-# always remade (a planted fault patches the script in place).
+# always remade (a planted fault patches the script in place). The
+# script reads its device sizes from the schematic that LVS reads.
 
-layout:
+layout: build/lvs/algmix_core.spice
 	@mkdir -p build/layout
 	@rm -f build/layout/algmix_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/algmix_core.tcl \
