@@ -368,17 +368,18 @@ load algmix_core -silent
 put algmix_core_qring $xq 0
 
 # ----------------------------------------------------------------------
-# CS: source up to the vss strap over the row, drain down to node_b,
-# both at every column; gates up to the cs_gate strap between columns.
-# Under CBYP the source stubs go on up into its bottom plate.
+# CS: source up to the vss strap over the row at every column, drain
+# down to node_b at every second column, which keeps node_b's wiring
+# small; gates up to the cs_gate strap between columns
 # ----------------------------------------------------------------------
 fetgen algmix_core_mcs $MCS $ncs 1 cs
 put algmix_core_mcs $xcs 0
 rowwire $xcs $ncs [wf $MCS] cs {vss_cs node_b_cs}
 set cscols [spread $xcs [expr {int($ncs * $p / 2.4)}] 2.4]
-foreach x $cscols {
-    barstub $x [wf $MCS] 1 $R(vss) $R(vss) vss_cs cs
-    barstub $x [wf $MCS] -1 $B(node_b) $B(node_b) node_b_cs cs
+foreach {x xd} $cscols {
+    barstub $x  [wf $MCS] 1 $R(vss) $R(vss) vss_cs cs
+    barstub $xd [wf $MCS] 1 $R(vss) $R(vss) vss_cs cs
+    barstub $xd [wf $MCS] -1 $B(node_b) $B(node_b) node_b_cs cs
 }
 set csgate [spread $xcs [expr {[llength $cscols] - 1}] 2.4]
 foreach x $csgate {gatestub $x [wf $MCS] $R(cs_gate) m4}
