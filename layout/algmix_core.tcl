@@ -7,11 +7,12 @@
 # generators in sky130A.tcl; this script only places them and draws
 # straight wires: m2 across, m3 up and down, m4 straps and MIM plates.
 #
-#   y 18 up     CC (rf_in | cs_gate)   CIN (rf_in | vss)   CBYP (vb_cg | vss)
-#   y 12 to 16  m4 straps: cs_gate, vb_cg
-#   y 2 to 11   m2 tracks over the quad: mix_p mix_n vss lo_p lo_n vss
-#   y 0         CG | quad: dummy D A B C C B A D dummy | CS | RG
-#   y -2 to -10 m2 tracks: node_b node_a vss
+#   y 20 up      CC (rf_in | cs_gate)   CIN (rf_in | vss)   CBYP (vb_cg | vss)
+#   y 11 to 16   m4 over the quad: vb_cg, cs_gate
+#   y 2 to 11    m2 over the quad: mix_p mix_n vss lo_p lo_n vss;
+#                m4 vb_cg over the CG; m2 vss and m4 cs_gate over the CS
+#   y 0          CG | quad: dummy D A B C C B A D dummy | CS | RG
+#   y -2 to -10  m2 under the rows: node_b node_a vss
 
 drc off
 snap internal
@@ -41,7 +42,7 @@ proc size {name args} {
         dict get $dev($name) $key
     }
 }
-#                     W      L      nf
+# W, L and nf (um) of each MOSFET, W and L of the MIMs and RG
 set MCG  [size MCG  w l nf]
 set MCS  [size MCS  w l nf]
 set MQ   [size MQ1  w l nf]   ;# each of MQ1 to MQ4, in two units
@@ -49,7 +50,6 @@ foreach q {MQ2 MQ3 MQ4} {
     if {[size $q w l nf] ne $MQ} {error "algmix_core: $q differs from MQ1, the quad is drawn alike"}
 }
 set MDUM [list [expr {2 * [lindex $MQ 0] / [lindex $MQ 2]}] [lindex $MQ 1] 2] ;# end dummies, on vss
-#                     W      L
 set CBYP [size CBYP w l]
 set CC   [size CC   w l]
 set CIN  [size CIN  w l]
@@ -145,13 +145,13 @@ proc put {cell x y {flip 0}} {
 # the upper m2 bar and the inner ones to the lower bar. A drain strip
 # gets m1 and mcon on the half towards its own bar only, which halves
 # the drain-source wiring capacitance of a row (33 to 17 fF on the CS);
-# the CG and CS sources are contacted along the whole strip, to take
-# the li out of the source resistance.
+# the CG sources are contacted along the whole strip, which takes the
+# li out of the input's resistance.
 set p 0.48
 proc wf {dev} {expr {[lindex $dev 0] / double([lindex $dev 2])}}
 #                 upper  lower (% of the strip with mcon)
 array set cover {cg    {90   40}
-                 cs    {90   40}
+                 cs    {40   40}
                  quad  {48   48}
                  dummy {40   40}}
 proc fetgen {cell dev nf guard kind} {
@@ -381,7 +381,7 @@ foreach {x xd} $cscols {
     barstub $xd [wf $MCS] 1 $R(vss) $R(vss) vss_cs cs
     barstub $xd [wf $MCS] -1 $B(node_b) $B(node_b) node_b_cs cs
 }
-set csgate [spread $xcs [expr {[llength $cscols] - 1}] 2.4]
+set csgate [spread $xcs [expr {[llength $cscols] / 2}] 4.8]
 foreach x $csgate {gatestub $x [wf $MCS] $R(cs_gate) m4}
 
 # ----------------------------------------------------------------------
