@@ -159,13 +159,20 @@ proc fetgen {cell dev nf guard kind} {
     gen $cell sky130_fd_pr__nfet_01v8 [list w [wf $dev] l [lindex $dev 1] \
         nf $nf guard $guard viagl 50 viagr 50 viadrn -$up viasrc $down]
 }
-# Bar span from the row's middle line, in um: 0.25 to w/2-0.25 keeps the
-# CG and CS bars 0.41 clear of the gate bars (less Miller capacitance).
-# A held quad unit carries its node's whole current, so its bars span
-# nearly the half strip for three mcon and three via1 cuts a strip.
+# Spans from the row's middle line, in um, of the via1 on each strip and
+# of the m2 bar across them: 0.25 to w/2-0.25 keeps the CG and CS bars
+# 0.41 clear of the gate bars (less Miller capacitance). A held quad
+# unit carries its node's whole current, so its via1 span nearly the
+# half strip for three mcon and three via1 cuts a strip, while its bars
+# keep to the outer half: bars 0.14 apart across the middle line added
+# 1.6 fF between node_b and each mix line.
 proc bars {w kind} {
     set h [expr {$w / 2.}]
     expr {$kind eq "quad" ? [list 0.07 [expr {$h - 0.03}]] : [list 0.25 [expr {$h - 0.25}]]}
+}
+proc barspan {w kind} {
+    set h [expr {$w / 2.}]
+    expr {$kind eq "quad" ? [list 0.45 [expr {$h - 0.03}]] : [bars $w $kind]}
 }
 # CG and CS gates, contacted at both ends: a poly bar over the
 # generator's contact heads joins every finger end, and each end gets
@@ -197,6 +204,7 @@ proc rowwire {x nf w kind {paths {}}} {
         rect via1 [expr {$xs-0.13}] [expr {$s*$b0}] [expr {$xs+0.13}] [expr {$s*$b1}]
         if {$kind eq "quad"} {
             rect m1 [expr {$xs-0.13}] [expr {$s*($b0-0.09)}] [expr {$xs+0.13}] [expr {$s*($b1+0.035)}]
+            rect m2 [expr {$xs-0.16}] [expr {$s*$b0}] [expr {$xs+0.16}] [expr {$s*$b1}]
         }
     }
     foreach path $paths c $::cover($kind) n [list [expr {$nf / 2 + 1}] [expr {$nf / 2}]] {
@@ -209,7 +217,10 @@ proc rowwire {x nf w kind {paths {}}} {
         rect m1 [expr {$x-$e+0.095}] [expr {$s*($h+0.16)}] [expr {$x+$e-0.095}] [expr {$s*($h+0.39)}]
         if {$kind in {cg cs}} {gatebar $x $nf $h $s}
         if {$kind eq "dummy"} {v1 $x [expr {$s*($h+0.275)}]} \
-        else {rect m2 [expr {$x-$e-0.16}] [expr {$s*$b0}] [expr {$x+$e+0.16}] [expr {$s*$b1}]}
+        else {
+            lassign [barspan $w $kind] m0 m1
+            rect m2 [expr {$x-$e-0.16}] [expr {$s*$m0}] [expr {$x+$e+0.16}] [expr {$s*$m1}]
+        }
     }
     if {$kind eq "dummy"} {
         rect m2 [expr {$x-$e-0.13}] [expr {-$h-0.405}] [expr {$x+$e+0.13}] [expr {$h+0.405}]
@@ -225,17 +236,22 @@ proc gatestub {x w y1 layer} {
 }
 # DC stub: from the upper (s = 1) or lower (s = -1) bar to the track at
 # y1 and on to y2, 0.8 of m3 with 2 x ny via2 cuts on the bar and 2 x 2
-# on the track
+# on the track. On a quad bar the stub's m2 reaches 0.2 from the middle
+# line for two rows of via2.
 proc barstub {x w s y1 y2 path kind {via 1}} {
-    lassign [bars $w $kind] b0 b1
-    set yb [expr {$s * ($b0 + $b1) / 2.}]
+    lassign [barspan $w $kind] b0 b1
+    if {$kind eq "quad"} {
+        set b0 0.2
+        rect m2 [expr {$x-0.4}] [expr {$s*$b0}] [expr {$x+0.4}] [expr {$s*$b1}]
+    }
     set ny [cuts via2 [expr {$b1 - $b0 - 0.09}]]
+    set yb [expr {$s * ($b1 - 0.045 - [span via2 $ny] / 2.)}]
     via via2 $x $yb 2 $ny
     set d [expr {$y2 > $yb ? 1 : -1}]
     set ends [list [expr {$yb - $d * ([span via2 $ny] / 2. + 0.03)}] [expr {$y2 + $d * 0.37}]]
     rect m3 [expr {$x-0.4}] [tcl::mathfunc::min {*}$ends] [expr {$x+0.4}] [tcl::mathfunc::max {*}$ends]
     if {$via} {via via2 $x $y1 2 2}
-    note $path m2 [expr {$b1 - $b0}]
+    note $path m2 [expr {[lindex [barspan $w $kind] 1] - [lindex [barspan $w $kind] 0]}]
     note $path via2 [expr {2 * $ny}] [incr ::stubs($path)]
     note $path m3 0.8
 }
