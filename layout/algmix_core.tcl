@@ -285,12 +285,12 @@ set T(lo_p)    [expr {$hr + 6.8}]
 set T(lo_n)    [expr {$hr + 7.6}]
 set T(vss2)    [expr {$hr + 8.4}]
 set T(vb_cg)   [expr {$hr + 10.6}]
-set T(cs_gate) [expr {$hr + 13.4}]
+set T(cs_gate) [expr {$hr + 13.9}]
 #                           over the CG and the CS
 set R(vb_cg)   [expr {$hr + 1.6}]
 set R(vss)     [expr {$hr + 1.8}]
 set R(cs_gate) [expr {$hr + 5.4}]
-set yM [expr {$T(cs_gate) + 1.0 + 3.0}]
+set yM [expr {$T(cs_gate) + 1.5 + 3.0}]
 #                           under the rows
 set B(node_b)  [expr {-$hr - 1.6}]
 set B(node_a)  [expr {$B(node_b) - 3.6}]
@@ -435,7 +435,7 @@ rect m4 [expr {$mx(CC) + [lindex $CC 0] / 2. + 0.43}] [expr {$yM + 1}] \
 set xtcc [expr {$mx(CC) + [lindex $CC 0] / 2. - 2.5}]
 set xtby [expr {$mx(CBYP) - $mw(CBYP) / 2. + 2.5}]
 rect m4 [expr {$xtcc-1.5}] [expr {$T(cs_gate)-1.0}] [expr {$xtcc+1.5}] [expr {$yM+1.0}]
-set ytab [expr {$T(cs_gate) + 2.0}]
+set ytab [expr {$T(cs_gate) + 2.5}]
 rect m4 [expr {$xtby-1.0}] [expr {$ytab-0.5}] [expr {$xtby+1.0}] [expr {$yM+1.0}]
 via via3 $xtby $ytab 4 2
 rect m3 [expr {$xtby-0.9}] [expr {$T(vb_cg)-0.5}] [expr {$xtby+0.9}] [expr {$ytab+0.5}]
@@ -474,8 +474,8 @@ set xjs [expr {$qr + 0.3}]
 track $R(vb_cg)   [expr {[lindex $cggate 0] - 1.0}] [expr {$xjg + 1.0}] 2.0 m4
 rect m4 [expr {$xjg-1.0}] $R(vb_cg) [expr {$xjg+1.0}] $T(vb_cg)
 track $T(vb_cg)   [expr {$xjg - 1.0}] [expr {$xtby + 1.0}] 2.0 m4
-track $T(cs_gate) [expr {$xtcc - 1.5}] [expr {$xjs + 1.0}] 2.0 m4
-rect m4 [expr {$xjs-1.0}] $R(cs_gate) [expr {$xjs+1.0}] $T(cs_gate)
+track $T(cs_gate) [expr {$xtcc - 1.5}] [expr {$xjs + 1.5}] 3.0 m4
+rect m4 [expr {$xjs-1.5}] $R(cs_gate) [expr {$xjs+1.5}] $T(cs_gate)
 track $R(cs_gate) [expr {$xjs - 1.0}] [expr {$xrg + 1.0}] 2.0 m4
 
 # node tracks under the rows, vss over the CS and under everything
