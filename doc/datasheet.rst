@@ -369,10 +369,17 @@ where the NF estimate is 7.73 dB and v1db 0.58 V, close to ss_hot.
 ----------
 
 layout/algmix_core.tcl draws algmix_core with the kit's own Magic device
-generators, and `make layout` writes the GDS. The core is 95.9 x 43.9 um.
+generators, and `make layout` writes the GDS. The core is 99.3 x 60.3 um.
 The quad is one row of eight units, D A B C C B A D with the right half
 mirrored, so both LO phases, both switch pairs and both outputs share one
-centroid, with a dummy at each end and one tap ring round the row.
+centroid, with a dummy at each end and one tap ring round the row. Over
+the quad, mix_p and mix_n and then lo_p and lo_n run as pairs between vss
+lines, and every stub of a pair reaches the far line of the pair, so both
+lines of a pair see the same wiring. Every DC path is drawn for the
+currents at ff_hot with the quad held (benches/core_currents.sp, 1.18 mA a
+unit) within the kit's limits at 105 C, and the layout log lists each
+path's narrowest width and fewest cuts. The device sizes are read from the
+schematic netlist that LVS reads.
 `signoff run signoff/algmix_core.toml` judges the core alone: zero DRC
 errors in KLayout and in Magic's full rules, an LVS match, its own row
 (S11 of the extracted core with L_in, the bias cell fed from the
@@ -383,7 +390,7 @@ row's figures are given below, from that run.
 =========================  =====  ======  =======
 Figure (core_match)        tt     ss_hot  ff_cold
 =========================  =====  ======  =======
-S11 of the core alone, dB  -21.3  -21.5   -15.8
+S11 of the core alone, dB  -20.7  -20.6   -15.7
 =========================  =====  ======  =======
 
 The picture below is drawn by doc/layout_plot.py (`make layout-plot`).

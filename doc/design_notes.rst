@@ -383,6 +383,74 @@ extracted.
    a designer who drew the wrong schematic would, so LVS still matches and
    the extracted core reads 36.3 dB at tt.
 
+6.5 Current density of the first drawing
+   The first drawing carried 2.2 to 2.7 mA at ff_hot on 0.4 um of m2 and
+   fed each quad unit and each transconductor through one or two via2
+   cuts, against 1.58 mA/um of m2, 0.16 mA a via1 cut and 0.27 mA a via2
+   cut at 105 C (the technology LEF's limits at 90 C times 0.56). With
+   lo_hold static a quad unit carries half its node's current, 1.18 mA at
+   ff_hot in benches/core_currents.sp, so an inner strip carries 0.39 mA.
+   The redrawn core has 2 um node and mix tracks, a 2.4 um vss strap over
+   the CS, 0.8 um stubs with 2 or 4 via2 cuts at every column of the CG
+   and the CS, two drain and two source stubs a quad unit, and three mcon
+   and three via1 cuts on every quad strip. The layout log lists each
+   path's narrowest width and fewest cuts.
+
+6.6 Contacts drawn in two cells
+   The first DRC run of the redrawn script failed on mcon drawn in the top
+   cell over the generator's own contacts, whose two cut grids overlapped
+   (ct.1_b, ct.2, mcon.2), on via2 arrays reaching past the ends of their
+   stubs (m3.4) and on via1 at the end strips of the quad bars (m2.5). The
+   generator now draws the quad's contacts itself (48% of the strip gives
+   three mcon), stubs run 0.37 um past the centre of their end arrays, and
+   every quad strip gets its own 0.32 um m2 pad. Source contacts over the
+   whole strip (viasrc 100) put the generator's m1 and li within 0.1 um of
+   the gate bars (m1.2, li.3); 90% keeps them inside the strip.
+
+6.7 Gate resistance inside the rows
+   With the gate nets on m4 straps the CC top plate still saw 8.4 ohm to
+   the 80 CS fingers, 7.4 ohm of it inside the row: at L 0.15 the
+   generator contacts each finger at one end only, through one licon
+   (152 ohm) and the whole finger of poly. A poly bar now joins all finger
+   ends over the contact heads, with a licon and an mcon at every end, so
+   every finger is contacted at both ends. CC to the CS gates fell to
+   4.9 ohm and CBYP to the CG gates from 16.7 to 9.7 ohm (rc extraction),
+   at a cost of 7 fF from cs_gate to vss.
+
+6.8 CBYP on the CS source current
+   Joining CBYP's bottom plate to the CS source stubs lowered the pin to
+   source resistance from 1.81 to 1.41 ohm, yet the share of vss in the
+   NF estimate at ss_hot (wire resistance on vss alone, against the c
+   figure) rose from 0.17 to 0.29 dB: the CS current flowed under the CG
+   gate's AC ground. The plates of CBYP and CIN now reach the vss strap
+   only beside the pin, and the vss share fell to 0.11 dB.
+
+6.9 Long gate stubs
+   CS gate stubs 14 um tall, rising past the vss ties to a strap over the
+   quad lines, took cs_gate to vss from 32 to 61 fF. The gate straps now
+   run low over their own rows and climb over the quad lines between the
+   rings, and the CS is strapped every 4.8 um (49 fF). Quad bars reaching
+   to 0.07 um from the middle line stood 0.14 um apart; with the bars on
+   the outer half of the strips node_b to each mix line fell from 4.15 to
+   3.73 fF.
+
+6.10 NF of the redrawn core
+   The DSB NF estimate at ss_hot is 7.75 dB with the core extracted with
+   capacitance, against 7.65 dB with the first drawing, and 8.13 dB with
+   wire resistance, against 9.23 dB. Keeping the resistance of one net at
+   a time in the rc netlist (ss_hot) gives its share: cs_gate 0.12 dB
+   (5.2 ohm from CC to the gates, 4.3 of it in the row), vss 0.12 dB
+   (1.75 ohm, 1.6 in the row), rf_in 0.04 dB, the quad lines 0.04 dB,
+   node_b 0.02 dB, node_a 0.01 dB. The part inside the rows is the
+   contacts and poly of the kit's devices. Removing the extracted wiring
+   capacitors one group at a time (c, ss_hot, an earlier drawing of this
+   redraw) showed node_b to node_a, mix and lo as the dearest, 4.5 mdB
+   per fF, then node_b to cs_gate at 4 mdB per fF and cs_gate or node_b to
+   vss at 1.5 mdB per fF. These are the capacitances that the wider
+   current paths, the symmetric quad lines and the gate bars added.
+   Not met: the c figure is 0.10 dB above the first drawing, and the rc
+   figure 0.38 dB above the c figure.
+
 7. Sign-off time
 ----------------
 

@@ -165,7 +165,7 @@ proc fetgen {cell dev nf guard kind} {
 # unit carries its node's whole current, so its via1 span nearly the
 # half strip for three mcon and three via1 cuts a strip, while its bars
 # keep to the outer half: bars 0.14 apart across the middle line added
-# 1.6 fF between node_b and each mix line.
+# 0.4 fF between node_b and each mix line.
 proc bars {w kind} {
     set h [expr {$w / 2.}]
     expr {$kind eq "quad" ? [list 0.07 [expr {$h - 0.03}]] : [list 0.25 [expr {$h - 0.25}]]}

@@ -69,14 +69,14 @@ range are in the datasheet.
 
 layout/algmix_core.tcl draws algmix_core (CG, CS, the quad, the three MIMs
 and the gate resistor) with the kit's own Magic device generators, and `make
-layout` writes build/layout/algmix_core.gds. The core is 95.9 x 43.9 um. The
+layout` writes build/layout/algmix_core.gds. The core is 99.3 x 60.3 um. The
 quad is one row of eight units, D A B C C B A D with the right half
 mirrored, so both LO phases, both switch pairs and both outputs share one
 centroid, with a dummy at each end and one tap ring round the row.
 signoff/algmix_core.toml judges the core alone: zero DRC errors in KLayout
 and in Magic's full rules, an LVS match, and its own row (S11 of the
 extracted core with L_in, the bias cell and the mixer load, at most
--10 dB, -15.8 dB worst at ff_cold in `signoff run
+-10 dB, -15.7 dB worst at ff_cold in `signoff run
 signoff/algmix_core.toml`). `make layout-plot` draws the picture below.
 
 ![algmix_core layout](doc/algmix_core_layout.png)
