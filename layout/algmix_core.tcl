@@ -148,6 +148,9 @@ proc put {cell x y {flip 0}} {
 # the CG sources are contacted along the whole strip, which takes the
 # li out of the input's resistance.
 set p 0.48
+foreach device [list $MCG $MCS $MQ] {
+    if {[lindex $device 1] + 0.29 > $p + 1e-9} {error "algmix_core: L [lindex $device 1] widens the generator's 0.48 finger pitch"}
+}
 proc wf {dev} {expr {[lindex $dev 0] / double([lindex $dev 2])}}
 #                 upper  lower (% of the strip with mcon)
 array set cover {cg    {90   40}
@@ -475,7 +478,11 @@ track $R(vb_cg)   [expr {[lindex $cggate 0] - 1.0}] [expr {$xjg + 1.0}] 2.0 m4
 rect m4 [expr {$xjg-1.0}] $R(vb_cg) [expr {$xjg+1.0}] $T(vb_cg)
 track $T(vb_cg)   [expr {$xjg - 1.0}] [expr {$xtby + 1.0}] 2.0 m4
 track $T(cs_gate) [expr {$xtcc - 1.5}] [expr {$xjs + 1.5}] 3.0 m4
-rect m4 [expr {$xjs-1.5}] $R(cs_gate) [expr {$xjs+1.5}] $T(cs_gate)
+# cs_gate steps down on m3 between the quad and the CS, so that the
+# vb_cg strap can run over it to a CBYP that sits beyond the step
+rect m3 [expr {$xjs-0.6}] [expr {$R(cs_gate)-0.6}] [expr {$xjs+0.6}] [expr {$T(cs_gate)+0.6}]
+via via3 $xjs $R(cs_gate) 2 2
+via via3 $xjs $T(cs_gate) 2 2
 track $R(cs_gate) [expr {$xjs - 1.0}] [expr {$xrg + 1.0}] 2.0 m4
 
 # node tracks under the rows, vss over the CS and under everything
