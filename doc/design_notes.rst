@@ -76,7 +76,13 @@ extracted.
    gain at its own corner, with a 9.5 ns run of the quad driven by a
    2.44 GHz current and the LO running, and the held quad's transfer and
    load, and refers F_DSB = 1 + (F_static - 1) / 2c^2. The model and
-   noise_contrib use the same referral.
+   noise_contrib use the same referral. With the planted CS drain slip
+   the node_b half of the quad carries only the bleeder's current, the
+   reading came out at 1.34 at tt and the bench stopped without a figure,
+   so the fault was not caught. A commutating quad passes at most 2/pi,
+   so the referral now takes the measured gain up to 2/pi, which can
+   only raise the estimate, and prints the measured value (37.6 dB at
+   tt with the slip).
 
 1.11 Noise figure aim of 7.5 dB at ss_hot
    The aim after the referral of 1.10 was an NF estimate at ss_hot of at

@@ -252,3 +252,103 @@ the fix and the run that covers each.
        acceptable.
      - conversion (lo_cross_frac, lo_duty_pct, lo_overlap_pct,
        lo_overshoot_mv)
+
+5. Review of the drawn core
+---------------------------
+
+A review of the signed-off design read the netlists, the layout script
+and the extracted core, and made runs outside CI. The table gives each
+of its findings, the fix, and the bench, row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The core's DC tracks were 0.4 um of met2 carrying 2.2 to 2.7 mA at
+       ff_hot, and each drain reached its node through one or two via2
+       cuts, several times the kit's current density.
+     - major
+     - Core redrawn within the technology LEF's limits derated by 0.56 for
+       105 C: 2 um node and mix tracks, a 2.4 um vss strap, via2 arrays
+       on every stub, drain stubs along every row.
+     - core_currents at ff_hot and the script's path table (datasheet,
+       section 13), drc and lvs in signoff/algmix_core.toml
+   * - 24
+     - With wire resistance the NF estimate at ss_hot was 9.23 dB and the
+       CS current 1.65 mA at tt: the CS sources saw 10 ohm to vss and its
+       gates 33 ohm to CC.
+     - major
+     - vss pin beside the CS on a wide strap, CG and CS gates contacted at
+       both ends and strapped on m4 (5.2 ohm from CC to the CS gates,
+       1.75 ohm of vss).
+     - make rc (noise, conversion, match, core_currents at tt and
+       ss_hot), datasheet section 6.1
+   * - 25
+     - The noise bench referred the static noise through 2/pi while the
+       quad's measured commutation gain is lower, so the estimate read
+       0.16 dB low at ss_hot.
+     - major
+     - The noise bench measures the commutation gain at its own corner
+       and refers through it; the model and noise_contrib do the same
+       (design notes, section 1.10).
+     - noise (commutation, nf_dsb), model, tests of the referral
+   * - 26
+     - node_a and node_b left the core for the bleeders with no wire load.
+     - minor
+     - 5 fF on each in algmix_analog, from a 50 um route estimate.
+     - every bench through algmix_analog
+   * - 27
+     - The model's IIP3 came from static compression steps and read about
+       3 dB below two-tone runs on transistors.
+     - minor
+     - A two-tone bench on transistors, and a third-order term of the
+       low-range VGA limit fitted from a two-tone block run of the IF
+       chain (design notes, section 8.2).
+     - make twotone, model (iip3_dbm), datasheet section 15
+   * - 28
+     - mix_p and mix_n carried unequal wiring, and lo_p and lo_n coupled
+       unequally to them and to vb_cg, which adds LO at the IF and offset.
+     - minor
+     - Each mix and lo pair runs between vss lines, every stub of a pair
+       to the far line of the pair.
+     - extracted couplings (datasheet, section 13), feedthrough (stretch)
+   * - 29
+     - LVS compares total W and L but not the finger count, and the
+       layout script's sizes were kept by hand.
+     - minor
+     - The layout script reads W, L and nf of every device from the
+       netlist that LVS reads, and stops on a missing size.
+     - make layout, lvs
+   * - 30
+     - The LO overshoot puts the quad gates and the final inverters'
+       drains above the supply for a few ps each cycle, and no figure
+       held it.
+     - minor
+     - No change in this design. The conversion bench prints the peak,
+       and design note 3.6 gives the cause and the kit's rating.
+     - conversion (lo_peak_v) at every corner, datasheet section 8
+   * - 31
+     - At ss_hot and maximum gain the VGA's trim and bleeder pMOS had 21
+       and 63 mV of saturation margin, and no figure gave the output
+       swing.
+     - minor
+     - Output 1 dB compression measured in the high range at maximum
+       gain, with the saturation margins over the run.
+     - make swing (out_compression at tt and ss_hot), datasheet
+       section 11
+   * - 32
+     - Records were stale or missing: review rows for built parts, the
+       wake and layout figures of two design notes, the core row's
+       description, a bench banner, RG's value, the README's tool list,
+       the macro's views and external parts, and PDK_ROOT not exported
+       to Magic.
+     - minor
+     - Each corrected.
+     - this document, the design notes, the datasheet (section 3.2),
+       the README and the Makefile

@@ -103,7 +103,22 @@ def commutation_gain(switched, held, load_if, load_rf):
     """
     if abs(load_if) <= 0 or abs(load_rf) <= 0:
         raise runlog.MeasureError("the mixer load is zero")
-    return fit.commutation(switched / abs(load_if), abs(held) / abs(load_rf))
+    if not (switched > 0 and abs(held) > 0):
+        raise runlog.MeasureError("the quad passes no current")
+    return (switched / abs(load_if)) / (abs(held) / abs(load_rf))
+
+
+def referral_gain(measured):
+    """Commutation gain that the referral uses: the measured one, at most 2/pi.
+
+    A commutating quad cannot pass more than 2/pi of its current to the
+    IF, so a larger reading comes from a quad whose halves carry very
+    unequal currents (such as a transconductor wired to one node alone).
+    It is bounded there, which can only raise the NF estimate.
+    """
+    if not measured > 0 or not math.isfinite(measured):
+        raise runlog.MeasureError(f"commutation gain {measured} is not a positive number")
+    return min(measured, SQUARE_WAVE)
 
 
 def held_figures(text):
@@ -140,7 +155,7 @@ def main(argv=None):
         quad = options.quad or (pathlib.Path(options.log).parent if options.log
                                 else pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))) / "noise_quad.dat"
         commutation = measured_commutation(text, quad)
-        factors = nf_dsb(tables[:2], *tables[2:], commutation)
+        factors = nf_dsb(tables[:2], *tables[2:], referral_gain(commutation))
     except runlog.MeasureError as error:
         print(f"measure.noise: {error}", file=sys.stderr)
         return 1

@@ -161,7 +161,8 @@ def main(argv=None):
         commutation = noise.measured_commutation(runlog.read(pathlib.Path(folder) / "run.log"),
                                                  pathlib.Path(folder) / "noise_quad.dat")
         states = contributions([runs["static_high"], runs["static_low"]],
-                               runs["chain_if"], runs["chain_mix"], runs["chain_rf"], commutation)
+                               runs["chain_if"], runs["chain_mix"], runs["chain_rf"],
+                               noise.referral_gain(commutation))
     except (runlog.MeasureError, KeyError) as error:
         print(f"measure.noise_contrib: {error}", file=sys.stderr)
         return 1

@@ -290,8 +290,22 @@ def test_switched_transfer_of_a_known_quad(tmp_path):
 def test_commutation_takes_each_load_at_its_own_frequency():
     # 300 V/A into 500 ohm at the IF is 0.6 A/A, and the held quad passes all into 100 ohm at RF
     assert noise.commutation_gain(300.0, complex(0, -100), complex(500, 0), complex(60, -80)) == pytest.approx(0.6)
+    assert noise.commutation_gain(300.0, complex(0, -100), complex(60, -80), complex(500, 0)) == pytest.approx(15.0)
     with pytest.raises(runlog.MeasureError):
-        noise.commutation_gain(300.0, complex(0, -100), complex(60, -80), complex(500, 0))
+        noise.commutation_gain(0.0, complex(0, -100), complex(500, 0), complex(60, -80))
+    with pytest.raises(runlog.MeasureError):
+        noise.commutation_gain(300.0, complex(0, -100), complex(0, 0), complex(60, -80))
+
+
+@pytest.mark.parametrize("measured, used", [(0.5, 0.5), (0.2, 0.2), (0.62, 0.62), (1.338, 2 / math.pi)])
+def test_referral_takes_the_measured_gain_up_to_2_over_pi(measured, used):
+    assert noise.referral_gain(measured) == pytest.approx(used)
+
+
+@pytest.mark.parametrize("measured", [0.0, -0.6, float("nan")])
+def test_referral_refuses_a_gain_that_is_not_positive(measured):
+    with pytest.raises(runlog.MeasureError):
+        noise.referral_gain(measured)
 
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
