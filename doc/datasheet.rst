@@ -87,14 +87,14 @@ Figure (bench)                     tt     ss_cold  ss_hot  ff_cold  ff_hot
 Pin voltage, V (ref_start)         0.672  0.726    0.652   0.693    0.618
 Pin current, uA (ref_start)        19.93  19.75    19.88   19.98    20.10
 Lead time at 2 pF, ns (ref_start)  161    140      175     136      169
-Line settling after en, ns         42.4   27.4     51.9    37.8     55.7
+Line settling after en, ns         41.7   27.4     51.9    37.4     55.8
 Line kick after en, mV             48.7   39.8     49.3    48.8     58.3
 =================================  =====  =======  ======  =======  ======
 
 The kit mirror delivers at least 98.8% of 20 uA. The line settles within
 1 mV before the earliest fast-charge release (94 ns) with up to 5 pF of
 line capacitance, which is the supported value: the row ref_settling_5p
-holds it at every corner (85.9 ns worst, at ff_hot). A run with
+holds it at every corner (86.0 ns worst, at ff_hot). A run with
 5.3 pF on the schematic, outside CI, failed at ff_hot (94.5 ns). The lead time is
 175 ns at 2 pF and 314 ns at 5 pF, worst over the corners. In
 power-down the reference draws 20.1 uA from the platform's supply at
@@ -184,24 +184,24 @@ from the Verilog-A model fitted at each corner (section 15).
 ======================================  ==========  =====  =======  ======  =======  ======
 Figure (bench)                          Limit       tt     ss_cold  ss_hot  ff_cold  ff_hot
 ======================================  ==========  =====  =======  ======  =======  ======
-Conversion gain, max, dB (conversion)   >= 16       35.2   36.4     30.1    36.6     35.6
+Conversion gain, max, dB (conversion)   >= 16       36.0   37.3     30.8    37.4     35.9
 Gain span, high range, dB               >= 12       21.5   19.9     18.3    23.9     22.1
-Input P1dB, low range, dBm              >= -16      -10.0  -11.1    -10.2   -10.8    -9.6
-DSB NF estimate, dB (noise)             <= 8        5.89   5.11     7.65    4.77     6.26
-S11, 2.40 to 2.4835 GHz, dB (match)     <= -8       -21.4  -20.9    -21.5   -15.8    -20.8
+Input P1dB, low range, dBm              >= -16      -10.8  -11.7    -10.9   -11.5    -10.3
+DSB NF estimate, dB (noise)             <= 8        6.02   5.42     7.80    4.88     6.68
+S11, 2.40 to 2.4835 GHz, dB (match)     <= -8       -20.0  -19.5    -19.4   -15.7    -19.7
 Wake-up, ns (wake)                      <= 200      128.6  130.4    130.4   128.6    128.6
 Ready after settling, ns (wake)         >= 0        24.6   25.4     25.4    24.5     24.5
-Gain after wake-up, dB (wake)           >= 16       35.3   36.4     30.2    36.5     35.7
-Supply current, mA (conversion)         <= 13 (tt)  11.8   9.9      10.7    12.9     14.1
-Model error, max gain, dB (model)       <= 1        0.41   0.09     0.48    0.22     0.37
-VGA v1db, V (vga_compression)           >= 0.5      0.73   0.68     0.58    0.64     0.99
-node_a, node_b least, V (conversion)    >= 0.25     0.52   0.46     0.34    0.77     0.68
+Gain after wake-up, dB (wake)           >= 16       36.0   36.9     30.9    37.3     36.0
+Supply current, mA (conversion)         <= 13 (tt)  11.8   9.9      10.8    12.9     14.1
+Model error, max gain, dB (model)       <= 1        0.45   0.17     0.54    0.20     0.40
+VGA v1db, V (vga_compression)           >= 0.5      0.74   0.68     0.60    0.63     0.98
+node_a, node_b least, V (conversion)    >= 0.25     0.48   0.43     0.32    0.71     0.63
 LO stage gain at 2.30 GHz (lo_loop)     >= 3        5.80   4.96     4.37    5.82     5.20
 LO loop phase margin, deg (lo_loop)     >= 45       89.4   86.2     87.8    92.1     94.0
 LO start-up, ns (lo_start)              <= 50       3.9    5.2      6.1     2.6      3.9
 VGA common-mode overshoot, % (cm_loop)  <= 20       3.0    2.7      1.3     3.4      3.3
-Reference settling, ns (ref_start)      <= 94       42.4   27.4     51.9    37.8     55.7
-IIP3, low range, min gain, dBm (model)  >= -8       -2.1   -3.9     -2.3    -2.7     -0.9
+Reference settling, ns (ref_start)      <= 94       41.7   27.4     51.9    37.4     55.8
+IIP3, low range, min gain, dBm (model)  >= -8       -0.5   -1.9     -2.0    -0.5     -0.9
 ======================================  ==========  =====  =======  ======  =======  ======
 
 The supply current row holds at tt alone, as the specification sets it,
@@ -209,10 +209,12 @@ and the other corners are printed and gate nothing. The IIP3 row is a
 stretch row from the model. The other stretch rows gate nothing either:
 the power-down current with the LO and clock running is 1.12 uA at
 ff_hot (at most 2 uA asked), and the LO-to-IF feedthrough at the IF output
-over eight fixed-seed mismatch samples at tt runs from -34.9 to
--28.0 dBV. The NF estimate at ss_hot is 7.46 dB on the schematic and
-7.65 dB with the core extracted, so the layout costs 0.19 dB there
-and leaves 0.35 dB to the row. The sequencer rows (section 14) are
+over eight fixed-seed mismatch samples at tt runs from -37.0 to
+-29.4 dBV. The NF estimate at ss_hot is 7.46 dB on the schematic and
+7.80 dB with the core extracted, so the layout costs 0.34 dB there and
+leaves 0.20 dB to the row. The aim of 7.5 dB for this figure is not met
+(design notes, section 1.11), and with wire resistance the estimate
+exceeds the row (section 6.1). The sequencer rows (section 14) are
 met: no failed check in its testbench, no unknown output after reset, and
 a routed block with 4.91 ns of setup and 0.093 ns of hold slack and no
 violation.
@@ -220,49 +222,93 @@ violation.
 6. Noise
 --------
 
+The NF estimate refers the static-LO noise through the commutation gain c
+that the noise bench measures at its own corner (a 9.5 ns run of the quad
+driven by a 2.44 GHz current with the LO running, against the held quad's
+transfer), as F_DSB = 1 + (F_static - 1) / 2c^2. c is 0.59 to 0.63 over
+the corners, against 2/pi for ideal switching, because both quad halves
+conduct through part of each LO period.
+
 The table gives each block's share of the added noise (F - 1) and the NF
 that would be lost without it, from the noise_contrib bench at tt and
 ss_hot on the schematic (`signoff sim signoff/algmix.toml noise_contrib
 --corner tt,ss_hot --schematic`). With the core extracted its devices are
 renumbered, so that bench reports the transconductor and quad as one
-block (64% at ss_hot).
+block.
 
 ======================================  ===============  ===============
 Block                                   tt, % / dB       ss_hot, % / dB
 ======================================  ===============  ===============
-CS with RG and CC                       66.5 / 2.93      59.6 / 2.92
-R_mix                                   17.1 / 0.59      18.7 / 0.72
-VGA with bleeders and loop              5.9 / 0.19       9.8 / 0.36
-Bleeders with degeneration              3.9 / 0.13       3.9 / 0.14
-Quad                                    3.3 / 0.11       4.1 / 0.15
-L_in loss                               2.2 / 0.07       1.7 / 0.06
+CS with RG and CC                       67.6 / 3.00      60.8 / 3.00
+R_mix                                   15.9 / 0.54      17.6 / 0.68
+VGA with bleeders and loop              5.0 / 0.16       8.4 / 0.31
+Quad                                    4.2 / 0.14       5.3 / 0.19
+Bleeders with degeneration              4.0 / 0.13       4.0 / 0.14
+L_in loss                               2.3 / 0.07       1.8 / 0.06
 CG                                      0.5 / 0.02       1.7 / 0.06
 LO buffer                               0.4 / 0.01       0.3 / 0.01
 IF load                                 0.1 / 0.00       0.2 / 0.01
 Bias lines                              0.0 / 0.00       0.0 / 0.00
-NF estimate                             5.83 dB          7.46 dB
+Commutation gain c                      0.625            0.626
+NF estimate                             5.83 dB          7.45 dB
 ======================================  ===============  ===============
 
 With equal loads and the CG noise cancelled, the CS and CG together add
 about gamma to the noise factor whatever their size, so the CS share is a
-floor of this architecture. The loads and the VGA were made quieter
-instead (R_mix 300 ohm, VGA pair L 0.15 um). An NF estimate of 7.0 dB at
-ss_hot is not reached without a change to the architecture (design notes,
-section 5.7).
+floor of this architecture. The last changes were aimed at the rest: a
+quad of L 0.18 um, whose higher threshold keeps it saturated at ff_hot
+with R_mix raised to 334 ohm, and a 3.2 pF CC with RG at 2.1 kohm for
+the same settling, which lose less of the CS drive to its gate
+capacitance. Together they took the schematic's NF estimate at ss_hot
+from 7.58 to 7.45 dB (design notes, section 1.11). The core's wiring then
+adds 0.34 dB at ss_hot (7.80 dB in the sign-off run), most of it on node_b (0.20 dB, mainly its
+29 fF to vss and 10 fF to cs_gate), cs_gate (0.10 dB) and node_a
+(0.05 dB), from runs with each group of extracted capacitors removed.
+
+6.1 Wire resistance
+~~~~~~~~~~~~~~~~~~~
+
+Sign-off extracts the core with wire capacitance only. `make rc` runs
+the noise, conversion and match benches at tt and ss_hot with the core
+extracted with wire resistance too (rc/algmix.toml, outside CI). The
+table sets its figures beside those of the sign-off run.
+
+====================================  =======  =======  =======  =======
+Figure (bench)                        tt, C    tt, RC   ss_hot,  ss_hot,
+                                                        C        RC
+====================================  =======  =======  =======  =======
+Conversion gain, max, dB (conversion) 35.96    34.82    30.76    29.70
+DSB NF estimate, dB (noise)           6.02     6.44     7.80     8.21
+S11, dB (match)                       -20.0    -23.1    -19.4    -19.4
+Supply current, mA (conversion)       11.80    11.60    10.79    10.64
+node_a, node_b least, V (conversion)  0.48     0.46     0.32     0.31
+====================================  =======  =======  =======  =======
+
+With resistance the NF estimate at ss_hot is above the specification's
+8 dB. That is not a sign-off figure, and no row holds it, but it means
+that the noise row rests on the capacitance-only extraction at that
+corner. Most of the difference comes from the CS gate network
+(0.12 dB, 5.2 ohm from CC to the gates, 4.3 ohm of it the fingers' own
+poly and contacts inside the row) and the CS source return (0.12 dB,
+1.75 ohm, 1.6 ohm of it inside the row), then rf_in and the quad lines
+(0.04 dB each), from rc runs with one net's resistance kept at a time.
+The first drawing of the core gave 9.23 dB there.
 
 7. Mismatch
 -----------
 
 The rows below run eight fixed-seed mismatch samples at the corner where
 each figure is thinnest, and every sample must hold the specification's
-limit. The figures are from the sign-off run.
+limit. The figures are from the sign-off run. The worst NF sample,
+7.93 dB, misses the aim of 7.7 dB set for it (design notes, section
+1.11), and holds the row by 0.07 dB.
 
 ============================================  ==========  ==========  ====================
 Row (bench, corner)                           Limit       Worst       Spread
 ============================================  ==========  ==========  ====================
-Conversion gain, max (conversion, ss_hot)     >= 16 dB    29.73 dB    29.73 to 30.45 dB
-NF estimate (noise, ss_hot)                   <= 8 dB     7.78 dB     7.61 to 7.78 dB
-Input P1dB, low range (compression, ff_cold)  >= -16 dBm  -11.57 dBm  -11.57 to -10.00 dBm
+Conversion gain, max (conversion, ss_hot)     >= 16 dB    30.35 dB    30.35 to 31.02 dB
+NF estimate (noise, ss_hot)                   <= 8 dB     7.93 dB     7.77 to 7.93 dB
+Input P1dB, low range (compression, ff_cold)  >= -16 dBm  -12.12 dBm  -12.12 to -10.85 dBm
 ============================================  ==========  ==========  ====================
 
 8. LO drive at the quad
@@ -271,17 +317,18 @@ Input P1dB, low range (compression, ff_cold)  >= -16 dBm  -11.57 dBm  -11.57 to 
 The conversion bench prints the LO state at the quad gates over 37 LO
 periods at maximum gain: the highest crossing level of lo_p and lo_n, the
 duty of each gate above vdd/2, the share of the period in which both are
-above vdd/2, and the overshoot above vdd. The figures are from the
+above vdd/2, the peak level and the overshoot above vdd. The figures are from the
 sign-off run.
 
 ============================  ====  =======  ======  =======  ======
 Figure (conversion)           tt    ss_cold  ss_hot  ff_cold  ff_hot
 ============================  ====  =======  ======  =======  ======
-Crossing level, V             1.41  1.57     1.19    1.73     1.61
-Crossing level, share of vdd  0.78  0.97     0.74    0.87     0.81
-Duty above vdd/2, %           56.2  69.3     56.5    57.3     56.9
-Both gates above vdd/2, %     11.7  38.4     12.6    14.1     13.2
-Overshoot above vdd, mV       112   139      103     112      84
+Crossing level, V             1.39  1.55     1.19    1.70     1.60
+Crossing level, share of vdd  0.77  0.96     0.73    0.86     0.81
+Duty above vdd/2, %           56.5  69.5     56.8    57.4     57.3
+Both gates above vdd/2, %     12.4  38.8     13.5    14.5     14.0
+Peak level, V                 1.91  1.76     1.72    2.09     2.06
+Overshoot above vdd, mV       107   138      99      109      81
 ============================  ====  =======  ======  =======  ======
 
 The final inverters are skewed so that the gates cross at 0.7 vdd or
@@ -290,13 +337,14 @@ crossing (node_headroom row). At ss_cold the slow edges push the crossing
 to 0.97 vdd, and both quad halves conduct for 38.4% of the period. For a
 commutating waveform with a dead share o, the fundamental falls as
 cos(pi o / 2), which is 1.7 dB at ss_cold. That corner still has the
-highest conversion gain but one (36.4 dB) and the lowest NF estimate but one
-(5.11 dB), and even if all of the added noise rose by that 1.7 dB its NF
+highest conversion gain but one (37.3 dB) and the lowest NF estimate but one
+(5.42 dB), and even if all of the added noise rose by that 1.7 dB its NF
 would stay under 7 dB, so the spread is accepted. The overshoot is a
 capacitive kick at each edge. The quad's gate oxide sees the gate less
-node_a or node_b, at most about 1.0 V (ff_cold: 1.73 V crossing and
-0.77 V least node), and the final inverters' drains exceed vdd by up to
-0.14 V for a few ps each cycle. No row holds these figures. The
+node_a or node_b, at most about 1.4 V (ff_cold: 2.09 V peak and
+0.71 V least node). The peak at ff_cold and ff_hot is above the 1.98 V
+supply and the 1.95 V to which the kit's device documentation gives its
+models (design notes, section 3.6). No row holds these figures. The
 waveforms below are the last two LO periods of the lo_start runs at tt,
 ss_cold and ff_hot, with the quad as load (`make plots`).
 
@@ -370,6 +418,23 @@ below are from the tt run of `make main` (-10.0 dBm) and an ff_cold run of
 
 .. image:: compression.png
 
+At maximum gain in the high range the output compresses first. The
+out_compression bench (`make swing`, outside CI) steps the RF from -50
+to -23 dBm with the same sources and load. The table gives its figures.
+
+=====================================  ======  ======
+Figure (out_compression)               tt      ss_hot
+=====================================  ======  ======
+Gain at -50 dBm, dB                    36.0    30.8
+Input P1dB, dBm                        -28.4   -25.7
+Output at the 1 dB point, V peak diff  0.644   0.530
+=====================================  ======  ======
+
+The upper swing of if_p and if_n into the pMOS loads limits first. The
+common-mode trim pMOS leaves saturation near -34 dBm and the output
+bleeders soon after, while the cascodes keep about 30 mV or more at the
+1 dB point at ss_hot. No row holds these figures.
+
 The S11 curves below are from the match bench at every corner (`make
 plots`), with the quad held in the worse of its two states at each
 frequency.
@@ -414,7 +479,7 @@ where the NF estimate is 7.73 dB and v1db 0.58 V, close to ss_hot.
 ----------
 
 layout/algmix_core.tcl draws algmix_core with the kit's own Magic device
-generators, and `make layout` writes the GDS. The core is 99.3 x 60.3 um.
+generators, and `make layout` writes the GDS. The core is 99.3 x 70.3 um.
 The quad is one row of eight units, D A B C C B A D with the right half
 mirrored, so both LO phases, both switch pairs and both outputs share one
 centroid, with a dummy at each end and one tap ring round the row. Over
@@ -435,8 +500,64 @@ row's figures are given below, from that run.
 =========================  =====  ======  =======
 Figure (core_match)        tt     ss_hot  ff_cold
 =========================  =====  ======  =======
-S11 of the core alone, dB  -20.7  -20.6   -15.7
+S11 of the core alone, dB  -19.9  -19.4   -15.7
 =========================  =====  ======  =======
+
+13.1 Current density
+~~~~~~~~~~~~~~~~~~~~
+
+The technology LEF of the kit's standard cells gives average current
+limits at Tj = 90 C. They are derated by 0.56 for 105 C, from Black's
+equation with Ea 0.9 eV and n 2, to 1.58 mA/um on met1 and met2,
+3.8 mA/um on met3, 0.20 mA per mcon, 0.16 mA per via and 0.27 mA per
+via2. The currents are from the core_currents bench at ff_hot with the
+quad held, which puts a node's whole current through one switch pair
+(`signoff sim signoff/algmix.toml core_currents --corner ff_hot`, core
+extracted). The widths and cuts are the narrowest and fewest of each
+path in the layout script's own log, and a strip carries the current of
+its two fingers. The table gives the load of the worst element of each
+kind against its derated limit.
+
+===========  =======  ================  ================  ================  ================  ==============
+DC path      Current  Strip m1          mcon per strip    via1 per strip    via2 per stub     Track
+===========  =======  ================  ================  ================  ================  ==============
+CG source    2.47 mA  0.23 um, 34%      5 cuts, 12%       1 cut, 75%        2 x 8 stubs, 57%  CC plate (m3)
+CG drain     2.47 mA  0.23 um, 34%      2 cuts, 30%       1 cut, 75%        2 x 8 stubs, 57%  2 um m2, 78%
+CS source    2.55 mA  0.23 um, 18%      2 cuts, 16%       1 cut, 39%        2 x 16 stubs, 29% 2.4 um m2, 67%
+CS drain     2.55 mA  0.23 um, 18%      2 cuts, 16%       1 cut, 39%        2 x 8 stubs, 59%  2 um m2, 71%
+Quad unit    1.13 mA  0.26 um, 92%      3 cuts, 62%       3 cuts, 76%       4 x 2 stubs, 52%  2 um m2, 71%
+===========  =======  ================  ================  ================  ================  ==============
+
+Every element is within its derated limit. The thinnest is the met1 on
+each quad strip, at 92% with the quad held at ff_hot. Running, a unit
+carries half of that on average (0.57 mA). The m2 bars between the strips
+and the stubs carry at most one stub's share and stay under 70%. The
+current limits were checked by this table, against the script's own
+dimensions, and not by a tool.
+
+13.2 Couplings
+~~~~~~~~~~~~~~
+
+Over the quad, each of the mix and lo pairs runs between vss lines, so
+both lines of a pair see the same wiring. The extracted couplings
+(`signoff extract signoff/algmix_core.toml`) are given below.
+
+==================  ======  ======
+Coupling, fF        mix_p   mix_n
+==================  ======  ======
+lo_p                5.05    4.89
+lo_n                5.04    4.87
+node_a              3.67    3.66
+node_b              3.71    3.67
+vss                 4.58    4.86
+wiring in all       30.1    30.1
+==================  ======  ======
+
+lo_p and lo_n couple 0.10 and 0.11 fF to vb_cg and under 0.05 fF to
+cs_gate. In the first drawing mix_p and mix_n had 13.9 and 15.2 fF of
+wiring, and lo_p coupled 1.67 fF to mix_p and 3.72 fF to mix_n. The wider
+DC tracks and the shield lines double the wiring, which costs noise
+(section 6).
 
 The picture below is drawn by doc/layout_plot.py (`make layout-plot`).
 
@@ -619,7 +740,7 @@ the input noise voltage:
    i_rf  = gm_rf v_rf_sat tanh((v_pin + v_n) / v_rf_sat)
    i_if  = c i_rf
    v_mix = i_if (r_mix || c_mix)
-   i_out = gm_vga v_sat tanh(v_mix / v_sat)          gm_vga, v_sat from range
+   i_out = gm_vga v_sat tanh(u + knee u^3)           u = v_mix / v_sat; gm_vga, v_sat, knee from range
    g_out = g_fix + k_tri v_soft ln(1 + exp((v_on - vctl) / v_soft))
    v_if  = i_out / (g_out + j w c_out + Y_load)
    S(v_n) = (F_DSB - 1) 4 k T0 50 |Z_in / (Z_in + 50)|^2
@@ -639,7 +760,8 @@ g_in, b_in         pin admittance at 2.44 GHz, quad held high and low  model_sta
 gm_rf              mixer output per pin volt at 2.44 GHz, divided by   model_static,
                    the mixer load at 2.44 GHz                          model_chain
 F_DSB (v_n)        static .noise in both held states, IF chain noise   model_static,
-                   referred through the static transconductance        model_chain
+                   referred through the static transconductance, and   model_chain,
+                   the whole referred through c as in the noise bench  model_quad
 c                  IF current out of the running quad against the RF   model_quad,
                    current out of the held quad, for one current       model_static
                    pushed into node_a and pulled from node_b
@@ -652,6 +774,9 @@ c_out              VGA output susceptance at vctl = vdd                model_cha
 v_rf_sat           tanh fit of five RF steps (-25 to -6 dBm), held     model_compression
 v_sat_low,         tanh fit of five current steps (0.1 to 1.7 mA) at   model_compression
 v_sat_high         the mixer output, vctl 0, each range
+knee_low           intercept of a two-tone run of the IF chain (140     model_twotone
+                   and 150 MHz currents into the mixer output, quad
+                   held, low range, vctl 0); knee_high is 0
 idd, v_cm          supply current with the LO running, output common   model_quad,
                    mode                                                model_static
 =================  ==================================================  ======================
@@ -672,32 +797,62 @@ comes from the model.
 =====================================  =====  =======  ======  =======  ======
 Figure                                 tt     ss_cold  ss_hot  ff_cold  ff_hot
 =====================================  =====  =======  ======  =======  ======
-Max gain, whole circuit, dB            35.20  36.38    30.15   36.62    35.60
-Max gain, model, dB                    35.61  36.47    30.63   36.84    35.97
-Model error, dB (at most 1)            0.41   0.09     0.48    0.22     0.37
-Gain at vctl 0, high range, model, dB  14.06  16.49    12.21   12.82    13.79
-Gain at vctl 0, low range, model, dB   1.67   2.95     2.09    0.55     0.71
-IIP3, low range, vctl 0, model, dBm    -2.1   -3.9     -2.3    -2.7     -0.9
-DSB NF estimate, model, dB             5.88   5.10     7.63    4.76     6.26
-S11 at 2.44 GHz, model, dB             -22.3  -21.9    -23.0   -16.0    -21.4
-Supply current, model, mA              11.8   9.9      10.7    12.9     14.1
-Commutation gain c                     0.619  0.593    0.622   0.610    0.602
+Max gain, whole circuit, dB            35.92  37.22    30.80   37.49    35.92
+Max gain, model, dB                    36.37  37.39    31.33   37.69    36.32
+Model error, dB (at most 1)            0.45   0.17     0.54    0.20     0.40
+Gain at vctl 0, high range, model, dB  14.83  17.41    12.92   13.67    14.15
+Gain at vctl 0, low range, model, dB   2.44   3.87     2.80    1.39     1.07
+IIP3, low range, vctl 0, model, dBm    -0.48  -1.86    -2.04   -0.46    -0.86
+DSB NF estimate, model, dB             6.02   5.40     7.77    4.91     6.69
+S11 at 2.44 GHz, model, dB             -20.9  -20.4    -20.6   -15.9    -20.5
+Supply current, model, mA              11.8   9.9      10.8    12.9     14.1
+Commutation gain c                     0.618  0.603    0.621   0.609    0.589
 =====================================  =====  =======  ======  =======  ======
 
-The model reads 0.1 to 0.5 dB above the whole circuit. The quad's
+The model reads 0.2 to 0.5 dB above the whole circuit. The quad's
 commutation is taken from its own transient with the LO running, because
 the share of the LO period with both gates above vdd/2 does not predict
 it. At ss_cold that share is 40 % while c stays at 0.59. IIP3 meets the
 specification's stretch limit of -8 dBm at every corner. It is a model
-figure fitted from static compression steps, so it carries no memory of
-the bias networks and no LO-driven clipping of the quad.
+figure. Its cubic term comes from the two-tone block run of the IF chain,
+because a tanh through the compression steps alone read about 3 dB low
+(design notes, section 8.2).
+
+15.1 Two-tone run on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make twotone` runs the whole analog macro on transistors, outside CI,
+in the low range at vctl 0, with two tones at 2.440 and 2.450 GHz of
+equal available power at -27 and -21 dBm each (two copies of the macro
+in one deck). The tones at 140 and 150 MHz and the products at 130 and
+160 MHz are read over 100 ns from 80 ns on, and the intercept is taken
+per tone level. The table compares it with the model at the same
+corners.
+
+==============================================  =======  =======
+IIP3, dBm                                       tt       ss_cold
+==============================================  =======  =======
+Transistors, -27 dBm per tone                   -0.22    -1.16
+Transistors, -21 dBm per tone                   -0.39    -1.70
+Slope of the products, dB per dB                3.11     3.24
+Model (sign-off run)                            -0.48    -1.86
+==============================================  =======  =======
+
+The model reads within 0.3 dB of the transistors at tt and within 0.7 dB
+at ss_cold. The products rise a little faster than 3 dB per dB at
+ss_cold, where the two products differ by about 3 dB, so the intercept
+there depends on the tone level by 0.5 dB. Each corner took about 100
+CPU s.
 
 The planted range fault (the range line through a kit inverter in the
 analog level) moves the model as it moves the circuit. On a copy with the
-patch applied, the model bench at tt gave a model maximum gain of
+patch applied, made on the earlier design (R_mix 300 ohm, quad L 0.15 um,
+tanh limits), the model bench at tt gave a model maximum gain of
 23.58 dB against 35.61 dB without it, and the whole circuit 23.20 dB
 against 35.20 dB, because the fitted VGA transconductances of the two
-ranges swap. The model's IIP3 then falls to -14.7 dBm.
+ranges swap. The model's IIP3 then fell to -14.7 dBm. That run was not
+repeated on the present design. The sign-off run's fault check still
+catches the patch on the ip1db row.
 
 16. Blocks
 ----------
@@ -709,9 +864,10 @@ its size beside it. The main sizes are given below.
 Cell          Main devices
 ============  ==============================================================
 algmix_core   CG nfet W 80 um, CS nfet W 160 um (27 mS, sized for the least
-              CG residue), quad 4 x nfet W 24 um, all L 0.15 um, CS coupling
-              1.8 pF and gate resistor 2.95 kohm, input shunt 0.2 pF
-mixer_load    R_mix 300 ohm, LVT pMOS bleeders 0.3 mA behind 0.65 V of poly,
+              CG residue), both L 0.15 um, quad 4 x nfet W 24 um L 0.18 um,
+              CS coupling 3.2 pF and gate resistor 2.1 kohm, input shunt
+              0.2 pF
+mixer_load    R_mix 334 ohm, LVT pMOS bleeders 0.3 mA behind 0.65 V of poly,
               MIMs across the outputs for a pole near 0.8 GHz
 vga           LVT pair W 200 um L 0.15 um on split 2 mA tails, 237 ohm range
               resistor, LVT cascode from a 7/8 vdd divider, R_fix 1 kohm,
