@@ -371,14 +371,14 @@ Time from en   Event
 27 to 56 ns    reference line within 1 mV (ref_start)
 31 to 62 ns    en synchronised
 94 to 125 ns   fc released
-98 to 130 ns   gain within 1 dB of final (wake)
+100 to 130 ns  gain within 1 dB of final (wake)
 125 to 156 ns  ready raised
 =============  =============================================
 
 The wake bench runs the whole circuit with the sequencer RTL in Icarus
 through d_cosim, behind kit buffers and a kit clock gate at transistor
 level. It wakes once from cold with en 1 ns before a clock edge, so fc is
-released at the earliest (98.2 to 101.8 ns to settle), and once,
+released at the earliest (100.0 to 101.8 ns to settle), and once,
 after 18 ns of power-down, with en 1 ns after an edge, so fc is released
 at the latest (128.6 to 130.4 ns), and reports the worse. Each wake
 ends after ready, and the final gain is read over its last three IF
@@ -413,8 +413,8 @@ The input P1dB is taken in the low range at vctl 0 from one transient with
 six RF steps of -30, -20, -15, -12, -9 and -6 dBm, each settled for 5.5 ns
 and read over the next two IF periods at 140 MHz. Beyond the 1 dB point
 the gain falls steeply, by 6.5 dB at -6 dBm at tt. The curves
-below are from the tt run of `make main` (-10.0 dBm) and an ff_cold run of
-`make plots` (-10.8 dBm).
+below are from the tt run of `make main` (-10.8 dBm) and an ff_cold run of
+`make plots` (-11.5 dBm).
 
 .. image:: compression.png
 
@@ -447,7 +447,10 @@ frequency.
 Each block's shortest bench was run once at the crossings of the operating
 range, outside CI, by `make crossings` (crossings/algmix.toml, mismatch
 rows left out). The rows are judged there as at the corners. Every figure
-is with the core extracted.
+is with the core extracted. These figures come from the crossings run of
+the earlier design (R_mix 300 ohm, quad L 0.15 um, CC 1.8 pF, the first
+drawn core). `make crossings` was not rerun after the last changes, so
+they are a record of that design and not of the present one.
 
 ===============================  ==========  =============  ==========  ==========  ========
 Figure (bench)                   ss_cold_hv  ff_hot_lv      ss_low_rc   ff_high_rc  Limit

@@ -120,8 +120,15 @@ extracted.
    Lowering the CS noise itself needs unequal branch weights, a CS of
    n times the CG's gm whose drain current reaches node_b scaled by 1/n,
    so that its noise falls about as 1/n. That is an architectural change
-   and is not built. The figures of the kept design are in the
-   datasheet, section 6.
+   and is not built. With the core redrawn for current density (section
+   6) the sign-off run gives 7.80 dB at ss_hot with the core extracted
+   with capacitance, `make rc` 8.21 dB with wire resistance, and the
+   worst of the eight mismatch samples 7.93 dB, against aims of 7.5, 7.7
+   and 7.7 dB. After the three attempts above those aims are not met.
+   The wide DC tracks and shield lines cost 0.34 dB over the schematic,
+   most of it node_b's capacitance, and the CS's own gate poly and
+   source contacts 0.24 dB more with resistance. The datasheet, section
+   6, gives the breakdown.
 
 2. IF VGA
 ---------
@@ -540,7 +547,10 @@ extracted.
    vss at 1.5 mdB per fF. These are the capacitances that the wider
    current paths, the symmetric quad lines and the gate bars added.
    Not met: the c figure is 0.10 dB above the first drawing, and the rc
-   figure 0.38 dB above the c figure.
+   figure 0.38 dB above the c figure. These runs referred the noise
+   through 2/pi and drew the earlier sizes (quad L 0.15 um, CC 1.8 pF).
+   With the measured commutation gain (1.10) and the present sizes the
+   sign-off run gives 7.80 dB and `make rc` 8.21 dB (1.11).
 
 7. Sign-off time
 ----------------

@@ -41,17 +41,17 @@ built after that run. The datasheet, doc/datasheet.rst, has every corner.
 
 | Row (bench) | Limit | tt | Worst corner |
 |---|---|---|---|
-| Conversion gain, high range, max (conversion) | >= 16 dB | 35.2 dB | 30.1 dB (ss_hot) |
+| Conversion gain, high range, max (conversion) | >= 16 dB | 36.0 dB | 30.8 dB (ss_hot) |
 | Gain span, high range (conversion) | >= 12 dB | 21.5 dB | 18.3 dB (ss_hot) |
-| Input P1dB, low range, min gain (compression) | >= -16 dBm | -10.0 dBm | -11.1 dBm (ss_cold) |
-| DSB NF estimate, high range, max gain (noise) | <= 8 dB | 5.89 dB | 7.65 dB (ss_hot) |
-| S11, 2.40 to 2.4835 GHz (match) | <= -8 dB | -21.4 dB | -15.8 dB (ff_cold) |
+| Input P1dB, low range, min gain (compression) | >= -16 dBm | -10.8 dBm | -11.7 dBm (ss_cold) |
+| DSB NF estimate, high range, max gain (noise) | <= 8 dB | 6.02 dB | 7.80 dB (ss_hot) |
+| S11, 2.40 to 2.4835 GHz (match) | <= -8 dB | -20.0 dB | -15.7 dB (ff_cold) |
 | Wake-up, enable to gain within 1 dB (wake) | <= 200 ns | 128.6 ns | 130.4 ns (ss_cold, ss_hot) |
 | Supply current with LO buffer (conversion) | <= 13 mA at tt | 11.8 mA |  |
-| Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 35.3 dB | 30.2 dB (ss_hot) |
+| Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 36.0 dB | 30.9 dB (ss_hot) |
 | Ready after the gain has settled (wake) | >= 0 ns | 24.6 ns | 24.5 ns (ff_cold, ff_hot) |
-| Model against transistors, max gain (model) | <= 1 dB | 0.41 dB | 0.48 dB (ss_hot) |
-| IIP3, low range, min gain (model, stretch) | >= -8 dBm | -2.1 dBm | -3.9 dBm (ss_cold) |
+| Model against transistors, max gain (model) | <= 1 dB | 0.45 dB | 0.54 dB (ss_hot) |
+| IIP3, low range, min gain (model, stretch) | >= -8 dBm | -0.5 dBm | -2.0 dBm (ss_hot) |
 | Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot |  | 1.12 uA (ff_hot) |
 | Sequencer testbench, failed checks (logic) | 0 | 0 |  |
 | Sequencer reset test, unknown outputs (logic) | 0 | 0 |  |
@@ -60,23 +60,29 @@ built after that run. The datasheet, doc/datasheet.rst, has every corner.
 | Sequencer routing and antenna violations (flow) | 0 | | 0 |
 
 The noise figure is an estimate from .noise with the quad held in each static
-LO state, referred through the commutation gain, because ngspice has no
-periodic noise analysis. Mismatch rows (eight fixed-seed samples of gain and
-NF at ss_hot and of P1dB at ff_cold) and the crossings of the operating
-range are in the datasheet.
+LO state, referred through the commutation gain that the noise bench
+measures at its own corner, because ngspice has no periodic noise
+analysis. With the core extracted with wire resistance as well (`make
+rc`, outside CI) the estimate at ss_hot is 8.21 dB, above the 8 dB row,
+so that row rests on the capacitance-only extraction of sign-off (the
+datasheet, section 6.1). Mismatch rows (eight fixed-seed samples of gain
+and NF at ss_hot and of P1dB at ff_cold) and the crossings of the
+operating range are in the datasheet.
 
 ## Drawn core
 
 layout/algmix_core.tcl draws algmix_core (CG, CS, the quad, the three MIMs
-and the gate resistor) with the kit's own Magic device generators, and `make
-layout` writes build/layout/algmix_core.gds. The core is 99.3 x 60.3 um. The
-quad is one row of eight units, D A B C C B A D with the right half
-mirrored, so both LO phases, both switch pairs and both outputs share one
-centroid, with a dummy at each end and one tap ring round the row.
-signoff/algmix_core.toml judges the core alone: zero DRC errors in KLayout
-and in Magic's full rules, an LVS match, and its own row (S11 of the
-extracted core with L_in, the bias cell and the mixer load, at most
--10 dB, -15.7 dB worst at ff_cold in `signoff run
+and the gate resistor) with the kit's own Magic device generators, taking
+every size from the netlist that LVS reads, and `make layout` writes
+build/layout/algmix_core.gds. The core is 99.3 x 70.3 um. The quad is one
+row of eight units, D A B C C B A D with the right half mirrored, so both
+LO phases, both switch pairs and both outputs share one centroid, with a
+dummy at each end and one tap ring round the row. Every DC path is drawn
+within the kit's current density at 105 C, and the mix and lo pairs run
+between vss lines. signoff/algmix_core.toml judges the core alone: zero
+DRC errors in KLayout and in Magic's full rules, an LVS match, and its
+own row (S11 of the extracted core with L_in, the bias cell and the
+mixer load, at most -10 dB, -15.7 dB worst at ff_cold in `signoff run
 signoff/algmix_core.toml`). `make layout-plot` draws the picture below.
 
 ![algmix_core layout](doc/algmix_core_layout.png)
@@ -115,10 +121,14 @@ other. `make test` is the test command that CI runs: it netlists the
 xschem cells, draws the core, compiles the sequencer and the model, runs
 the measurement tests and runs `signoff run` on every configuration in
 signoff/, printing the time of each configuration and signoff's own time
-for each check. The sign-off run of signoff/algmix.toml took 24 min on 8
-cores while other simulations shared the machine. `make plots` runs the
-datasheet curves and `make crossings` each block's shortest bench at the
-crossings of the operating range, both outside CI. `make gatelevel` runs
+for each check. `bash .ci/run` took 9 min 56 s on 8 cores in a fresh
+clone with an empty HOME (579 s of it for signoff/algmix.toml). `make
+plots` runs the datasheet curves and `make crossings` each block's
+shortest bench at the crossings of the operating range, both outside CI.
+`make rc` runs the noise, conversion and match benches with the core
+extracted with wire resistance, `make twotone` a two-tone run on
+transistors, and `make swing` the output compression at maximum gain,
+all outside CI. `make gatelevel` runs
 the routed sequencer at transistor level in the wake bench at ss_cold,
 also outside CI. `signoff sim signoff/algmix.toml BENCH --corner tt` runs
 one bench at one corner while designing.
@@ -139,6 +149,7 @@ one bench at one corner while designing.
 | measure/ | measurements that a deck cannot make itself and the model fit, with tests in tests/ |
 | signoff/ | configurations (whole circuit, drawn core), the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, for `make crossings` |
+| rc/ | configuration with the core extracted with wire resistance, for `make rc` |
 | doc/ | datasheet, design review, design notes, plots and their generator |
 
 ## Status
