@@ -890,7 +890,10 @@ because the kit has no inductor model.
 
 Every block is built, the core is drawn and extracted, and every row of
 the specification and of the project is met at every corner with it. The
-open items, if any, stand in signoff/pending.
+NF estimate at ss_hot holds the 8 dB row by 0.20 dB with the core
+extracted with capacitance, and misses it with wire resistance (section
+6.1). The aims set beyond the row are not met, and stand in
+signoff/pending with the other open items.
 
 18. References
 --------------

@@ -155,5 +155,8 @@ one bench at one corner while designing.
 ## Status
 
 Every block is built and every row of the specification and of the project
-is met at every corner with the core extracted. signoff/pending lists what
-is still open.
+is met at every corner with the core extracted. The noise figure aims set
+beyond the row (7.5 dB at ss_hot with the core extracted, 7.7 dB with
+wire resistance and in every mismatch sample) are not met, and with wire
+resistance the estimate at ss_hot is above the row. signoff/pending lists
+what is still open.
