@@ -400,8 +400,8 @@ is flat above about 0.67 vdd, where the triode pMOS is fully off.
 =====================  ==========  ============  ==============  ================
 Gain, dB (gain_curve)  vctl 0, tt  vctl vdd, tt  vctl 0, ss_hot  vctl vdd, ss_hot
 =====================  ==========  ============  ==============  ================
-High range             13.8        35.3          11.8            30.1
-Low range              1.5         23.3          1.8             20.3
+High range             14.5        36.0          12.4            30.8
+Low range              2.2         24.1          2.4             21.0
 =====================  ==========  ============  ==============  ================
 
 .. image:: gain_vctl.png

@@ -115,9 +115,7 @@ bash .ci/run  # installs what it uses, then the test target: build, pytest, sign
 ```
 
 `make main` runs its five benches side by side (`signoff sim` with -j 5).
-On this machine's 8 cores it took 311 s, set by the wake bench alone
-(308 s), where its five ngspice runs take 446 s one after the
-other. `make test` is the test command that CI runs: it netlists the
+On this machine's 8 cores it took 173 s, set by the wake bench. `make test` is the test command that CI runs: it netlists the
 xschem cells, draws the core, compiles the sequencer and the model, runs
 the measurement tests and runs `signoff run` on every configuration in
 signoff/, printing the time of each configuration and signoff's own time
