@@ -420,7 +420,8 @@ below are from the tt run of `make main` (-10.8 dBm) and an ff_cold run of
 
 At maximum gain in the high range the output compresses first. The
 out_compression bench (`make swing`, outside CI) steps the RF from -50
-to -23 dBm with the same sources and load. The table gives its figures.
+to -23 dBm with the same sources and load, with the core extracted and
+the other blocks as schematics. The table gives its figures.
 
 =====================================  ======  ======
 Figure (out_compression)               tt      ss_hot
@@ -824,13 +825,13 @@ because a tanh through the compression steps alone read about 3 dB low
 15.1 Two-tone run on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`make twotone` runs the whole analog macro on transistors, outside CI,
-in the low range at vctl 0, with two tones at 2.440 and 2.450 GHz of
+`make twotone` runs the whole analog macro on transistors (core extracted
+with wire capacitance, other blocks as schematics), outside CI, in the low range at vctl 0, with two tones at 2.440 and 2.450 GHz of
 equal available power at -27 and -21 dBm each (two copies of the macro
 in one deck). The tones at 140 and 150 MHz and the products at 130 and
 160 MHz are read over 100 ns from 80 ns on, and the intercept is taken
-per tone level. The table compares it with the model at the same
-corners.
+per tone level. The table compares it with the model's figure from
+the sign-off run at the same corners.
 
 ==============================================  =======  =======
 IIP3, dBm                                       tt       ss_cold

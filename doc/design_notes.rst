@@ -552,6 +552,16 @@ extracted.
    With the measured commutation gain (1.10) and the present sizes the
    sign-off run gives 7.80 dB and `make rc` 8.21 dB (1.11).
 
+6.11 cs_gate shorted to vb_cg by a wider CC
+   With CC at 40 x 40 um the MIM row moved CBYP to the right of the
+   cs_gate strap's step down between the quad and the CS, and the vb_cg
+   strap, drawn on the same m4 out to CBYP's tab, ran into that step. LVS
+   found cs_gate and vb_cg as one net (DRC was clean, the two being one
+   shape). A sweep of CC's width drawn from 30 to 40 um put the break
+   between 34 and 36 um. The step is now on m3 with a via3 array at each
+   end, so the vb_cg strap passes over it, and the script stops if a
+   device's L would change the generator's 0.48 um finger pitch.
+
 7. Sign-off time
 ----------------
 

@@ -233,6 +233,7 @@ the fix and the run that covers each.
      - The NF estimate at ss_hot was 7.80 dB, 0.2 dB inside the 8 dB row,
        before layout capacitance.
      - Noise contributions by block from .noise. R_mix raised to 300 ohm
+       (334 ohm since, with the quad at L 0.18 um)
        and the VGA pair shortened to L 0.15 um. The 7.0 dB aim is not
        reached inside the architecture (design notes 5.7).
      - noise_contrib (schematic, tt and ss_hot), noise at every corner
