@@ -8,12 +8,12 @@ export PDK_ROOT
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS    := algmix_core mixer_load vga lo_buffer bias
+CELLS    := algmix_core mixer_load vga lo_buffer bias algmix_iq_core lo_quad iq_load
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings rc swing twotone flow gatelevel clean
+.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings rc swing twotone iq-skew flow gatelevel clean
 
 all: netlist
 
@@ -120,16 +120,22 @@ test: netlist pytest signoff
 # Crossings, outside CI
 # ----------------------------------------------------------------------
 # Each block's shortest bench at the crossings of the operating range.
-# The rows are judged there too, and the table lands in build/crossings.
+# The rows are judged there too, and the tables land in build/crossings
+# and build/crossings_iq.
 
-CROSS_BENCHES := match noise conversion vga_compression cm_loop lo_loop lo_start
-CROSS_CORNERS := ss_cold_hv,ff_hot_lv,ss_low_rc,ff_high_rc
-JOBS          ?= 4
+CROSS_BENCHES    := match noise conversion vga_compression cm_loop lo_loop lo_start
+CROSS_IQ_BENCHES := iq_conversion
+CROSS_CORNERS    := ss_cold_hv,ff_hot_lv,ss_low_rc,ff_high_rc
+JOBS             ?= 4
 
+# Both macros run, and a failed row in either fails the target at the end.
 crossings: netlist
-	signoff sim crossings/algmix.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
-	    --samples 0 --out build/crossings -j $(JOBS)
-	@cat build/crossings/spec/table.md
+	@status=0; \
+	    signoff sim crossings/algmix.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
+	        --samples 0 --out build/crossings -j $(JOBS) || status=1; \
+	    signoff sim crossings/algmix_iq.toml $(CROSS_IQ_BENCHES) --corner $(CROSS_CORNERS) \
+	        --samples 0 --out build/crossings_iq -j $(JOBS) || status=1; \
+	    cat build/crossings/spec/table.md build/crossings_iq/spec/table.md; exit $$status
 
 # ----------------------------------------------------------------------
 # Core with wire resistance, outside CI
@@ -169,6 +175,17 @@ swing: netlist
 twotone: netlist
 	signoff sim signoff/algmix.toml twotone --corner tt,ss_cold --samples 0 --out build/twotone
 	@for corner in tt ss_cold; do echo "== $$corner"; cat build/twotone/spec/twotone/$$corner/post.log; done
+
+# ----------------------------------------------------------------------
+# Quadrature error, outside CI
+# ----------------------------------------------------------------------
+# algmix_iq at tt with the platform's Q LO 2 degrees late, which widens
+# p0 and p180; the gain imbalance and image rejection are recorded.
+
+iq-skew: netlist
+	signoff sim signoff/algmix_iq.toml iq_conversion --corner tt --samples 0 --at lo_skew_deg=2 \
+	    --out build/iq_skew
+	@cat build/iq_skew/spec/table.md
 
 # ----------------------------------------------------------------------
 # Sequencer flow and gate-level wake, outside CI

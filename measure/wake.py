@@ -58,16 +58,27 @@ def wakes(time, enable, ready, rf_in, if_out, threshold):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.wake")
     parser.add_argument("--log")
+    parser.add_argument("--output", action="append",
+                        help="differential IF output, read as v(NAME_p) and v(NAME_n); the slowest counts (default if)")
     options = parser.parse_args(argv)
+    outputs = options.output or ["if"]
     try:
         text = runlog.read(options.log)
-        time, enable, ready, rf_in, if_p, if_n = runlog.table(text, ["time", "v(en)", "v(ready)", "v(rf_in)", "v(if_p)", "v(if_n)"])
-        found = wakes(time, enable, ready, rf_in, if_p - if_n, threshold=enable.max() / 2)
+        columns = ["time", "v(en)", "v(ready)", "v(rf_in)"]
+        for output in outputs:
+            columns += [f"v({output}_p)", f"v({output}_n)"]
+        time, enable, ready, rf_in, *sides = runlog.table(text, columns)
+        found = []
+        for index in range(len(outputs)):
+            if_out = sides[2 * index] - sides[2 * index + 1]
+            found += wakes(time, enable, ready, rf_in, if_out, threshold=enable.max() / 2)
     except runlog.MeasureError as error:
         print(f"measure.wake: {error}", file=sys.stderr)
         return 1
-    for number, (rise, settled, ready_time, gain) in enumerate(found, 1):
-        runlog.emit(f"wake{number}_ns", (settled - rise) * 1e9)
+    count = len(found) // len(outputs)
+    for number in range(count):
+        slowest = max(found[number::count], key=lambda wake: wake[1] - wake[0])
+        runlog.emit(f"wake{number + 1}_ns", (slowest[1] - slowest[0]) * 1e9)
     runlog.emit("wake_ns", max((settled - rise) * 1e9 for rise, settled, _, _ in found))
     runlog.emit("ready_margin_ns", min((ready_time - settled) * 1e9 for _, settled, ready_time, _ in found))
     runlog.emit("cg_final_db", min(gain for *_, gain in found))

@@ -224,6 +224,27 @@ def test_wake_cli_prints_figures(tmp_path, capsys):
     assert figures["ready_margin_ns"] < 150 - figures["wake1_ns"]
 
 
+@pytest.mark.parametrize("taus", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_wake_cli_takes_the_slower_of_two_outputs_in_either_order(tmp_path, capsys, taus):
+    time, enable, ready, rf_in, first = two_wakes(taus[0], taus[0])
+    *_, second = two_wakes(taus[1], taus[1])
+    lines = ["Index   time v(en) v(ready) v(rf_in) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)"]
+    for index in range(0, len(time), 2):
+        lines.append(f"{index}\t{time[index]:.9e}\t{enable[index]:.6e}\t{ready[index]:.6e}\t{rf_in[index]:.6e}\t"
+                     f"{1.2 + first[index] / 2:.6e}\t{1.2 - first[index] / 2:.6e}\t"
+                     f"{1.2 + second[index] / 4:.6e}\t{1.2 - second[index] / 4:.6e}")
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n")
+    assert wake.main(["--log", str(log), "--output", "if_i", "--output", "if_q"]) == 0
+    figures = runlog.measures(capsys.readouterr().out)
+    slow = 30e-9 * np.log(1 / (1 - 10 ** (-1 / 20))) * 1e9
+    assert figures["wake1_ns"] == pytest.approx(slow, abs=1e9 / wake.IF_HZ)
+    assert figures["wake_ns"] == pytest.approx(max(figures["wake1_ns"], figures["wake2_ns"]))
+    # the Q output is read at half the swing, so the final gain is the lower one
+    assert figures["cg_final_db"] == pytest.approx(20 * np.log10(5), abs=0.05)
+    assert wake.main(["--log", str(log), "--output", "if_x"]) == 1
+
+
 # ----------------------------------------------------------------------
 # Noise figure
 # ----------------------------------------------------------------------
