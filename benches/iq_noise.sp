@@ -9,6 +9,10 @@ algmix_iq DSB noise figure estimate of each branch, two phases held
 * read at 140 MHz on their own copy, driven by a current at the mixer
 * outputs. measure.iq_noise refers the static factors through the
 * branch commutation gain that this deck measures at its own corner.
+* Two switches held on one node pass each other's channel noise, which
+* the running pulses do only near their edges, so the switches' share
+* of each static run is written out and weighted by their gm over the
+* running LO.
 
 .include ../spice/algmix_iq_analog.spice
 .include platform_iref.spice
@@ -100,8 +104,21 @@ cgs      vb_cs_c 0  1p
 .control
 set wr_singlescale
 set wr_vecnames
+set filetype=ascii
+* the switches' gm over the run sets the weight of their noise
+save v(vdd) v(quad_drive) v(xa.mix_i_p) v(xa.mix_i_n) v(xa.mix_q_p) v(xa.mix_q_n)
+save @m.xa.xcore.xma0_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma0_2.msky130_fd_pr__nfet_01v8[gm]
+save @m.xa.xcore.xma90_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma90_2.msky130_fd_pr__nfet_01v8[gm]
+save @m.xa.xcore.xma180_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma180_2.msky130_fd_pr__nfet_01v8[gm]
+save @m.xa.xcore.xma270_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma270_2.msky130_fd_pr__nfet_01v8[gm]
+save @m.xa.xcore.xmb0_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb0_2.msky130_fd_pr__nfet_01v8[gm]
+save @m.xa.xcore.xmb90_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb90_2.msky130_fd_pr__nfet_01v8[gm]
+save @m.xa.xcore.xmb180_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb180_2.msky130_fd_pr__nfet_01v8[gm]
+save @m.xa.xcore.xmb270_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb270_2.msky130_fd_pr__nfet_01v8[gm]
 tran 2p 24n 0 4p
 wrdata iq_noise_quad.dat v(quad_drive) v(xa.mix_i_p) v(xa.mix_i_n) v(xa.mix_q_p) v(xa.mix_q_n)
+wrdata iq_noise_gm.dat @m.xa.xcore.xma0_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma0_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma90_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma90_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma180_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma180_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma270_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma270_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb0_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb0_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb90_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb90_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb180_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb180_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb270_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb270_2.msky130_fd_pr__nfet_01v8[gm]
+save all
 let supply = v(vdd)[0]
 set supply = "$&supply"
 alter vhold dc = $supply
@@ -121,11 +138,22 @@ foreach state 0 1 2 3
   let q_im = imag(v(xa.mix_q_p) - v(xa.mix_q_n))
   echo "quad $state $&i_re $&i_im $&q_re $&q_im"
   alter iquad acmag = 0
+  let g0 = @m.xa.xcore.xma0_1.msky130_fd_pr__nfet_01v8[gm] + @m.xa.xcore.xma0_2.msky130_fd_pr__nfet_01v8[gm]
+  let g1 = @m.xa.xcore.xma90_1.msky130_fd_pr__nfet_01v8[gm] + @m.xa.xcore.xma90_2.msky130_fd_pr__nfet_01v8[gm]
+  let g2 = @m.xa.xcore.xma180_1.msky130_fd_pr__nfet_01v8[gm] + @m.xa.xcore.xma180_2.msky130_fd_pr__nfet_01v8[gm]
+  let g3 = @m.xa.xcore.xma270_1.msky130_fd_pr__nfet_01v8[gm] + @m.xa.xcore.xma270_2.msky130_fd_pr__nfet_01v8[gm]
+  let g4 = @m.xa.xcore.xmb0_1.msky130_fd_pr__nfet_01v8[gm] + @m.xa.xcore.xmb0_2.msky130_fd_pr__nfet_01v8[gm]
+  let g5 = @m.xa.xcore.xmb90_1.msky130_fd_pr__nfet_01v8[gm] + @m.xa.xcore.xmb90_2.msky130_fd_pr__nfet_01v8[gm]
+  let g6 = @m.xa.xcore.xmb180_1.msky130_fd_pr__nfet_01v8[gm] + @m.xa.xcore.xmb180_2.msky130_fd_pr__nfet_01v8[gm]
+  let g7 = @m.xa.xcore.xmb270_1.msky130_fd_pr__nfet_01v8[gm] + @m.xa.xcore.xmb270_2.msky130_fd_pr__nfet_01v8[gm]
+  echo "held_gm $state $&g0 $&g1 $&g2 $&g3 $&g4 $&g5 $&g6 $&g7"
   alter vrf_a acmag = 1
-  noise v(xa.mix_i_p, xa.mix_i_n) vrf_a dec 1 2.44g 2.44g
+  noise v(xa.mix_i_p, xa.mix_i_n) vrf_a dec 1 2.44g 2.44g 1
   echo "static $state 0 $&inoise_spectrum $&onoise_spectrum"
-  noise v(xa.mix_q_p, xa.mix_q_n) vrf_a dec 1 2.44g 2.44g
+  write iq_noise_static_{$state}_0.raw all
+  noise v(xa.mix_q_p, xa.mix_q_n) vrf_a dec 1 2.44g 2.44g 1
   echo "static $state 1 $&inoise_spectrum $&onoise_spectrum"
+  write iq_noise_static_{$state}_1.raw all
 end
 
 * loads of the held quads, in the last state

@@ -34,35 +34,28 @@ C {devices/lab_pin.sym} 380 -50 0 0 {name=l7 sig_type=std_logic lab=vbp_bleed}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l8 sig_type=std_logic lab=bleed_sb}
 T {degeneration} 460 -230 0 0 0.2 0.2 {}
 T {bleeder} 460 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=RLIP W=5.73 L=7.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=RLIP W=5.73 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 230 0 0 {name=CVIP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 260 0 0 {name=l10 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1300 -200 0 0 {name=RLIN W=5.73 L=7.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -200 0 0 {name=RLIN W=5.73 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 230 0 0 {name=CVIN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 260 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 20 0 0 {name=CIFI1 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 110 0 0 {name=CIFI2 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
-T {R_mix 472 ohm, sqrt(2) x 334:
-single macro gain and P1dB} 920 -260 0 0 0.2 0.2 {}
-T {IF pole 0.8 GHz with R_mix,
-mirrored plates} 920 -90 0 0 0.2 0.2 {}
+T {R_mix 668 ohm, 2 x 334: half the mean current,
+so the single macro's DC drop, and NF} 920 -260 0 0 0.2 0.2 {}
 T {about 1 pF to vdd against the
-4.6 GHz pulse current,
-c1 (m3 plate) on vdd} 1030 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 -200 0 0 {name=RLQP W=5.73 L=7.05 model=res_high_po spiceprefix=X mult=1}
+4.6 GHz pulse current, also the IF pole
+(no differential MIM), c1 (m3 plate) on vdd} 1030 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -200 0 0 {name=RLQP W=5.73 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1880 -200 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 230 0 0 {name=CVQP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 260 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 2300 -200 0 0 {name=RLQN W=5.73 L=7.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 -200 0 0 {name=RLQN W=5.73 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2280 -200 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 230 0 0 {name=CVQN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 260 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 20 0 0 {name=CIFQ1 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 110 0 0 {name=CIFQ2 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
 T {R_mix} 1920 -260 0 0 0.2 0.2 {}
-T {IF pole} 1920 -90 0 0 0.2 0.2 {}
 T {pulse current shunt} 2030 240 0 0 0.2 0.2 {}
 N 20 -300 20 -230 {lab=vdd}
 N 20 -170 20 -120 {lab=bleed_sa}
@@ -86,10 +79,6 @@ N 1300 50 1300 80 {lab=mix_i_n}
 N 1300 80 1300 200 {lab=mix_i_n}
 N 1300 200 1300 360 {lab=mix_i_n}
 N 1300 200 1400 200 {lab=mix_i_n}
-N 900 -10 1040 -10 {lab=mix_i_p}
-N 1040 50 1300 50 {lab=mix_i_n}
-N 1160 80 1300 80 {lab=mix_i_n}
-N 900 140 1160 140 {lab=mix_i_p}
 N 1900 -300 1900 -230 {lab=vdd}
 N 1900 -170 1900 -10 {lab=mix_q_p}
 N 1900 -10 1900 140 {lab=mix_q_p}
@@ -102,10 +91,6 @@ N 2300 50 2300 80 {lab=mix_q_n}
 N 2300 80 2300 200 {lab=mix_q_n}
 N 2300 200 2300 360 {lab=mix_q_n}
 N 2300 200 2400 200 {lab=mix_q_n}
-N 1900 -10 2040 -10 {lab=mix_q_p}
-N 2040 50 2300 50 {lab=mix_q_n}
-N 2160 80 2300 80 {lab=mix_q_n}
-N 1900 140 2160 140 {lab=mix_q_p}
 N -400 -300 20 -300 {lab=vdd}
 N 20 -300 420 -300 {lab=vdd}
 N 420 -300 900 -300 {lab=vdd}
