@@ -353,3 +353,78 @@ of its findings, the fix, and the bench, row or run that covers it.
      - Each corrected.
      - this document, the design notes, the datasheet (section 3.2),
        the README and the Makefile
+
+6. Review of the quadrature version
+-----------------------------------
+
+The plan of algmix_iq, one transconductor feeding an I and a Q quad on
+25% pulses, was read against the specification by a reviewer with no part
+in it, before any circuit was drawn. Nothing was simulated in that
+review. The table gives each finding, the fix in the design as built, and
+the bench, row or run that covers it. Section 17 of the datasheet has the
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Each branch converts 0.90 of the node current against 1.27 for the
+       single quad, so doubling R_mix raises the branch gain by 3 dB, and
+       the low-range P1dB summed from the VGA and the quad was put at
+       -16.9 dBm at ff_cold.
+     - major
+     - R_mix doubled (668 ohm), which keeps the single macro's DC drop
+       and lowers the IF chain's share of the noise. The summed
+       estimate proved pessimistic. The P1dB of each branch is measured
+       at every corner, and the VGA is unchanged.
+     - iq_compression (iq_ip1db_i, iq_ip1db_q) at every corner
+   * - 34
+     - Both outputs of a branch conduct in p0 and p180, so each output
+       carries a common-mode pulse current at twice the LO that a
+       differential MIM does not filter, and its swing could take the
+       switches into triode.
+     - major
+     - About 1 pF of MIM from each mixer output to vdd, which also sets
+       the IF pole, so the differential MIMs were left out. The least
+       level of each output is printed beside node_a and node_b.
+     - iq_conversion (mix_min_v, node_min_v and the iq_node_headroom
+       row) at every corner
+   * - 35
+     - The single macro's LO chain holds each phase high for 56% at tt
+       and 69% at ss_cold, so AND pulses would be 31 to 44% wide with
+       overlaps of 26 to 83 ps, or leave gaps at tt if set for ss_cold.
+     - blocking
+     - lo_quad has four identical squaring paths, each with a duty loop
+       that sets 50%, AND gates and drivers that make a small overlap.
+       Pulse width and overlap are rows at every corner.
+     - iq_conversion (pulse rows) at every corner, lo_pulses, make
+       crossings
+   * - 36
+     - With one switch held on, one output carries a node's full current
+       through R_mix, and the NF and S11 would be taken at a bias the
+       running circuit never has.
+     - major
+     - lo_hold with lo_state holds two adjacent phases on, so each
+       output carries its running current. The two switches then pass
+       each other's channel noise, which the running pulses do only near
+       their edges, so the noise bench weights the switches' share by
+       their gm over the running LO (design notes).
+     - iq_noise (per-branch NF rows) and iq_match (iq_s11) in the four
+       held states, held and running levels in the datasheet
+   * - 37
+     - With identical paths and an exact bench LO the image rejection
+       passes trivially, correlating I against Q loses the sign, and
+       limits of 0.5 dB and 3 degrees give only 28.2 dB.
+     - major
+     - Gain and phase of each branch against 140 MHz references with
+       their sign, rows of 0.3 dB and 2 degrees, image rejection held to
+       30 dB in eight mismatch samples, a fault that swaps lo_q_p and
+       lo_q_n, and one run with the LO 2 degrees off quadrature.
+     - iq_conversion (iq_phase, iq_imbalance, iq_image_rejection,
+       iq_image_rejection_mismatch), fault lo_q_swap, make iq-skew
