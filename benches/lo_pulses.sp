@@ -62,7 +62,7 @@ xl270  p270  qs qd quad_gate
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
-* One transient wakes the cell at ten with fc high for tfc. The running
+* One transient wakes the cell at t_en with fc high for t_fc. The running
 * figures come from four LO periods after fc has fallen, and the wake
 * figure from the period that starts 90 ns after en. Each period is cut
 * at the p0 rise: the edges of every pulse follow it in turn at vdd/2,
