@@ -12,10 +12,10 @@ algmix_iq input 1 dB compression of each branch, low range, minimum gain
 * Sources
 * ----------------------------------------------------------------------
 * Available power -30, -20, -15, -12, -9 and -6 dBm, finer near the
-* knee, from one settled state, 21 ns apart. Each step settles 5.5 ns
-* and is read over the next two IF periods (14.29 ns). The last level
-* is repeated beyond the stop time, because a B-source pwl() extrapolates
-* its last segment.
+* knee, from one settled state at 70 ns, 21 ns apart. Each step
+* settles 5.5 ns and is read over the next two IF periods (14.29 ns).
+* The last level is repeated beyond the stop time, because a B-source
+* pwl() extrapolates its last segment.
 
 .param tw={2/140e6}
 .param a1={2*sqrt(2*50*1e-3*10**(-30/10))}
@@ -26,9 +26,9 @@ algmix_iq input 1 dB compression of each branch, low range, minimum gain
 .param a6={2*sqrt(2*50*1e-3*10**(-6/10))}
 
 vsup     vdd     0  {vdd}
-brf      rf_src  0  v=pwl(time, 0,a1, 34.5n,a1, 35.5n,a2, 55.5n,a2, 56.5n,a3,
-+                        76.5n,a3, 77.5n,a4, 97.5n,a4, 98.5n,a5, 118.5n,a5, 119.5n,a6,
-+                        160n,a6)*sin(2*pi*2.44e9*time)
+brf      rf_src  0  v=pwl(time, 0,a1, 84.5n,a1, 85.5n,a2, 105.5n,a2, 106.5n,a3,
++                        126.5n,a3, 127.5n,a4, 147.5n,a4, 148.5n,a5, 168.5n,a5, 169.5n,a6,
++                        210n,a6)*sin(2*pi*2.44e9*time)
 rrf      rf_src  rf_dc 50
 cdc      rf_dc   rf_in 100p    $ off-chip DC block, so the source takes none of the CG current
 vloip    loip_src 0 sin(0  0.4 2.30g 0 0 0)
@@ -42,7 +42,9 @@ rloqn    loqn_src lo_q_n 50
 xref     iref    platform_iref
 vctl     vctl    0  0
 ven      en      0  {vdd}
-vfc      fc      0  0
+* fc for the first 60 ns, as in iq_conversion, so the VGA bias line
+* recovers from the start with every pulse low
+vfc      fc      0  pulse(0 {vdd} 0.1n 50p 50p 60n 1u)
 vhold    lo_hold 0  0
 vstate1  lo_state1 0 0
 vstate0  lo_state0 0 0
@@ -66,33 +68,33 @@ bicq     icq  0  v=v(if_q_p,if_q_n)*cos(2*pi*140e6*time)
 bisq     isq  0  v=v(if_q_p,if_q_n)*sin(2*pi*140e6*time)
 
 .options klu
-.tran 8p 139.36n 0 8p
+.tran 8p 189.36n 0 8p
 .save v(ici) v(isi) v(icq) v(isq)
 
-.meas tran ci1 integ v(ici) from=20n to=34.285714n
-.meas tran si1 integ v(isi) from=20n to=34.285714n
-.meas tran cq1 integ v(icq) from=20n to=34.285714n
-.meas tran sq1 integ v(isq) from=20n to=34.285714n
-.meas tran ci2 integ v(ici) from=41n to=55.285714n
-.meas tran si2 integ v(isi) from=41n to=55.285714n
-.meas tran cq2 integ v(icq) from=41n to=55.285714n
-.meas tran sq2 integ v(isq) from=41n to=55.285714n
-.meas tran ci3 integ v(ici) from=62n to=76.285714n
-.meas tran si3 integ v(isi) from=62n to=76.285714n
-.meas tran cq3 integ v(icq) from=62n to=76.285714n
-.meas tran sq3 integ v(isq) from=62n to=76.285714n
-.meas tran ci4 integ v(ici) from=83n to=97.285714n
-.meas tran si4 integ v(isi) from=83n to=97.285714n
-.meas tran cq4 integ v(icq) from=83n to=97.285714n
-.meas tran sq4 integ v(isq) from=83n to=97.285714n
-.meas tran ci5 integ v(ici) from=104n to=118.285714n
-.meas tran si5 integ v(isi) from=104n to=118.285714n
-.meas tran cq5 integ v(icq) from=104n to=118.285714n
-.meas tran sq5 integ v(isq) from=104n to=118.285714n
-.meas tran ci6 integ v(ici) from=125n to=139.285714n
-.meas tran si6 integ v(isi) from=125n to=139.285714n
-.meas tran cq6 integ v(icq) from=125n to=139.285714n
-.meas tran sq6 integ v(isq) from=125n to=139.285714n
+.meas tran ci1 integ v(ici) from=70n to=84.285714n
+.meas tran si1 integ v(isi) from=70n to=84.285714n
+.meas tran cq1 integ v(icq) from=70n to=84.285714n
+.meas tran sq1 integ v(isq) from=70n to=84.285714n
+.meas tran ci2 integ v(ici) from=91n to=105.285714n
+.meas tran si2 integ v(isi) from=91n to=105.285714n
+.meas tran cq2 integ v(icq) from=91n to=105.285714n
+.meas tran sq2 integ v(isq) from=91n to=105.285714n
+.meas tran ci3 integ v(ici) from=112n to=126.285714n
+.meas tran si3 integ v(isi) from=112n to=126.285714n
+.meas tran cq3 integ v(icq) from=112n to=126.285714n
+.meas tran sq3 integ v(isq) from=112n to=126.285714n
+.meas tran ci4 integ v(ici) from=133n to=147.285714n
+.meas tran si4 integ v(isi) from=133n to=147.285714n
+.meas tran cq4 integ v(icq) from=133n to=147.285714n
+.meas tran sq4 integ v(isq) from=133n to=147.285714n
+.meas tran ci5 integ v(ici) from=154n to=168.285714n
+.meas tran si5 integ v(isi) from=154n to=168.285714n
+.meas tran cq5 integ v(icq) from=154n to=168.285714n
+.meas tran sq5 integ v(isq) from=154n to=168.285714n
+.meas tran ci6 integ v(ici) from=175n to=189.285714n
+.meas tran si6 integ v(isi) from=175n to=189.285714n
+.meas tran cq6 integ v(icq) from=175n to=189.285714n
+.meas tran sq6 integ v(isq) from=175n to=189.285714n
 
 .meas tran vout_i_1 param='2*sqrt(ci1**2+si1**2)/tw'
 .meas tran vout_q_1 param='2*sqrt(cq1**2+sq1**2)/tw'

@@ -115,7 +115,7 @@ save @m.xa.xcore.xmb0_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb0_2.msky130_
 save @m.xa.xcore.xmb90_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb90_2.msky130_fd_pr__nfet_01v8[gm]
 save @m.xa.xcore.xmb180_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb180_2.msky130_fd_pr__nfet_01v8[gm]
 save @m.xa.xcore.xmb270_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb270_2.msky130_fd_pr__nfet_01v8[gm]
-tran 2p 24n 0 4p
+tran 2p 48n 0 4p
 wrdata iq_noise_quad.dat v(quad_drive) v(xa.mix_i_p) v(xa.mix_i_n) v(xa.mix_q_p) v(xa.mix_q_n)
 wrdata iq_noise_gm.dat @m.xa.xcore.xma0_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma0_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma90_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma90_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma180_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma180_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma270_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xma270_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb0_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb0_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb90_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb90_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb180_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb180_2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb270_1.msky130_fd_pr__nfet_01v8[gm] @m.xa.xcore.xmb270_2.msky130_fd_pr__nfet_01v8[gm]
 save all

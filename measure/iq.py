@@ -135,7 +135,7 @@ def pulse_figures(time, gates, supply, period=1 / LO_HZ):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.iq")
     parser.add_argument("--log")
-    parser.add_argument("--from-ns", type=float, default=25.0, help="start of the pulse window")
+    parser.add_argument("--from-ns", type=float, default=75.0, help="start of the pulse window")
     parser.add_argument("--prefix", default="xdut.", help="instance path of the gates")
     options = parser.parse_args(argv)
     try:

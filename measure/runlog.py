@@ -81,8 +81,12 @@ def table(text, columns, analysis=None, min_rows=2):
     if missing:
         raise MeasureError(f"table has no column {missing[0]} in every row")
     data = np.array([[rows[index][column] for column in wanted] for index in sorted(rows)])
-    if len(data) > 1 and np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError("table times do not rise with the index")
+    # ngspice can print a step's end twice, so a time equal to the one before is dropped
+    if len(data) > 1:
+        step = np.diff(data[:, 0])
+        if np.any(step < 0):
+            raise MeasureError("table times do not rise with the index")
+        data = data[np.concatenate(([True], step > 0))]
     return [data[:, index] for index in range(len(wanted))]
 
 

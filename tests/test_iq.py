@@ -180,7 +180,7 @@ def write_log(path, values, time, gates, supply=1.8):
 def test_command_reads_a_log(tmp_path, capsys):
     quarter = PERIOD / 4 * 1e12
     time, gates = gate_set([quarter + 8.0] * 4)
-    time = time + 24e-9
+    time = time + 74e-9
     log = tmp_path / "run.log"
     write_log(log, run_values(20.0, 0.0, 20.0, 91.0), time, gates)
     assert iq.main(["--log", str(log)]) == 0
@@ -194,11 +194,11 @@ def test_command_fails_on_garbled_or_missing_input(tmp_path):
     quarter = PERIOD / 4 * 1e12
     time, gates = gate_set([quarter] * 4)
     log = tmp_path / "run.log"
-    write_log(log, run_values(20.0, 0.0, 20.0, 90.0), time + 24e-9, gates)
+    write_log(log, run_values(20.0, 0.0, 20.0, 90.0), time + 74e-9, gates)
     text = log.read_text().splitlines()
     text[-5] = text[-5].split("\t")[0] + "\tnan?\t1\t2"
     log.write_text("\n".join(text) + "\n")
     assert iq.main(["--log", str(log)]) == 1
-    write_log(log, run_values(20.0, 0.0, 20.0, 90.0), time + 24e-9, gates)
+    write_log(log, run_values(20.0, 0.0, 20.0, 90.0), time + 74e-9, gates)
     log.write_text(log.read_text().replace("supply_v", "supply"))
     assert iq.main(["--log", str(log)]) == 1

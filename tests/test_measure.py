@@ -31,6 +31,15 @@ def test_tone_window_outside_run_fails():
         runlog.tone(time, np.zeros_like(time), 140e6, 5e-9, 20e-9)
 
 
+def test_table_drops_a_repeated_time_and_refuses_a_falling_one():
+    text = "Index   time v(a)\n0\t0.0\t1.0\n1\t1e-9\t2.0\n2\t2e-9\t3.0\n3\t2e-9\t3.5\n"
+    time, value = runlog.table(text, ["time", "v(a)"])
+    assert list(time) == [0.0, 1e-9, 2e-9]
+    assert list(value) == [1.0, 2.0, 3.0]
+    with pytest.raises(runlog.MeasureError):
+        runlog.table(text.replace("3\t2e-9", "3\t1.5e-9"), ["time", "v(a)"])
+
+
 def test_crossings_tell_rising_from_falling():
     time = np.array([0, 1, 2, 3, 4.0])
     signal = np.array([0, 1, 1, 0, 0.0])
