@@ -213,7 +213,8 @@ gatelevel: netlist flow
 # Datasheet curves, outside CI
 # ----------------------------------------------------------------------
 # Gain against vctl in both ranges at tt and ss_hot, compression at
-# ff_cold, and the LO and S11 at every corner, beside what main leaves.
+# ff_cold, the LO and S11 at every corner, and the pulses of algmix_iq
+# at tt, ss_cold and ff_hot, beside what main leaves.
 
 plots: main
 	signoff sim signoff/algmix.toml gain_curve --corner tt,ss_hot --at range_high=0,1 \
@@ -222,6 +223,8 @@ plots: main
 	    --samples 0 -j $(JOBS) --out build/signoff/algmix.drive
 	signoff sim signoff/algmix.toml compression --corner ff_cold --samples 0 \
 	    --out build/signoff/algmix.compression
+	signoff sim signoff/algmix_iq.toml iq_conversion --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    --out build/signoff/algmix_iq.pulses
 	$(PYTHON) doc/plots.py
 
 # picture of the drawn core, doc/algmix_core_layout.png (not run by CI);

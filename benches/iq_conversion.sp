@@ -67,7 +67,7 @@ brfc     rfc  0  v=v(rf_in)*cos(2*pi*2.44e9*time)
 brfs     rfs  0  v=v(rf_in)*sin(2*pi*2.44e9*time)
 
 .options klu
-.tran 2p 91.5n 0 8p
+.tran 2p 91.4567n 0 8p
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(rf_in) v(ici) v(isi) v(icq) v(isq) v(rfc) v(rfs) i(vsup)
 .save v(xdut.node_a) v(xdut.node_b) v(xdut.mix_i_p) v(xdut.mix_i_n) v(xdut.mix_q_p) v(xdut.mix_q_n)
 .save v(xdut.p0) v(xdut.p90) v(xdut.p180) v(xdut.p270)

@@ -647,3 +647,48 @@ extracted.
    210 MHz, next to the products, where only products of order 11 and
    above fall. The least margin is 15.1 dB (ff_cold, lower level) in the
    block run and 23.5 dB (tt, -27 dBm) on the whole macro.
+
+9. Quadrature version
+---------------------
+
+9.1 Pulses apart at the slow corners
+   The first lo_quad had its skew in the final inverters alone. The
+   narrow pulses then did not reach full swing through the weak
+   pre-drivers at the slow corners, and the overlap of consecutive
+   pulses went from +13 ps at tt to -13 ps at ss_cold in the block bench
+   (lo_pulses). Larger pre-drivers, with the skew spread over all three
+   inverters, brought the spread to 3.7 to 23.7 ps.
+
+9.2 Duty loop slew-limited
+   The first duty loop (W 0.5 L 2 pair, 38 kohm degeneration, 29 kohm
+   tail) drew a few uA, so its node rose about 5 mV/ns and had not
+   settled 60 ns after en. An 8 kohm tail, 20 kohm degeneration and a
+   W 1 L 1 pair settle it in about 50 ns at tt.
+
+9.3 Loop start by charge sharing
+   While en is low the loop node is parked at 0 and a second capacitor
+   is charged to vdd, so that the two share charge to about 0.47 vdd when
+   en rises. The coupling capacitor hangs on the loop node through the
+   bias resistor and took its share, so the node landed at 0.65 V. The
+   second capacitor was enlarged to 11.5 x 11.5 um.
+
+9.4 .options interp beside a control block
+   In lo_pulses, .options interp corrupted the vectors that the control
+   block read, so that even an ideal LO source read back as a growing
+   5 GHz wave. The bench does not set interp.
+
+9.5 Time step too small at the end of a run
+   A run that ended on a whole number of LO half periods (40 ns is 92
+   periods) stopped with "timestep too small" at its last step. The
+   lo_pulses run ends at 106 ns, off those multiples.
+
+9.6 Narrow quad switches
+   Switches of 16 um (two units of 8 um) lost 0.08 V of node headroom
+   and 0.9 dB of gain at ss_hot against 24 um, and the smaller node
+   capacitance did not make up for it in the NF estimate, so each switch
+   stays at 24 um as in the single quad (two units of 12 um).
+
+9.7 Schematic that xschem would not netlist
+   xschem exited with code 10 ("undriven node bleed_sa") while an
+   internal net was named only by a body label. The net now has a label
+   on its wire.

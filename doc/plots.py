@@ -148,12 +148,44 @@ def plot_wake():
     save(figure, "wake_tt.png")
 
 
+# ----------------------------------------------------------------------
+# algmix_iq pulses at the quad gates
+# ----------------------------------------------------------------------
+
+def plot_iq_pulses():
+    figure, axes = plt.subplots(1, 3, figsize=(8, 2.8), sharey=True)
+    gates = ("p0", "p90", "p180", "p270")
+    for axis, corner in zip(axes, ("tt", "ss_cold", "ff_hot")):
+        time, *levels = runlog.table(log("algmix_iq.pulses", "iq_conversion", corner),
+                                     ["time"] + [f"v(xdut.{gate})" for gate in gates],
+                                     analysis="Transient Analysis")
+        window = time >= time[-1] - 1.5 / start.LO_HZ
+        shown = (time[window] - time[window][0]) * 1e12
+        for gate, level in zip(gates, levels):
+            axis.plot(shown, level[window], label=gate)
+        axis.set_title(corner)
+        axis.set_xlabel("time (ps)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("gate voltage (V)")
+    axes[0].legend(fontsize=7)
+    save(figure, "iq_pulses.png")
+
+
+PLOTS = {
+    "gain_curve": plot_gain_curve,
+    "compression": plot_compression,
+    "match": plot_match,
+    "lo": plot_lo,
+    "wake": plot_wake,
+    "iq_pulses": plot_iq_pulses,
+}
+
 if __name__ == "__main__":
+    names = sys.argv[1:] or list(PLOTS)
     try:
-        plot_gain_curve()
-        plot_compression()
-        plot_match()
-        plot_lo()
-        plot_wake()
+        for name in names:
+            PLOTS[name]()
+    except KeyError as error:
+        sys.exit(f"plots: no plot {error}")
     except runlog.MeasureError as error:
         sys.exit(f"plots: {error}")
