@@ -180,12 +180,14 @@ twotone: netlist
 # Quadrature error, outside CI
 # ----------------------------------------------------------------------
 # algmix_iq at tt with the platform's Q LO 2 degrees late, which widens
-# p0 and p180; the gain imbalance and image rejection are recorded.
+# p0 and p180; the gain imbalance and image rejection are recorded, and
+# a row missed under the skew fails the target.
 
 iq-skew: netlist
-	signoff sim signoff/algmix_iq.toml iq_conversion --corner tt --samples 0 --at lo_skew_deg=2 \
-	    --out build/iq_skew
-	@cat build/iq_skew/spec/table.md
+	@status=0; \
+	    signoff sim signoff/algmix_iq.toml iq_conversion --corner tt --samples 0 --at lo_skew_deg=2 \
+	        --out build/iq_skew || status=1; \
+	    cat build/iq_skew/spec/table.md; exit $$status
 
 # ----------------------------------------------------------------------
 # Sequencer flow and gate-level wake, outside CI
@@ -223,9 +225,12 @@ plots: main
 	    --samples 0 -j $(JOBS) --out build/signoff/algmix.drive
 	signoff sim signoff/algmix.toml compression --corner ff_cold --samples 0 \
 	    --out build/signoff/algmix.compression
-	signoff sim signoff/algmix_iq.toml iq_conversion --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
-	    --out build/signoff/algmix_iq.pulses
-	$(PYTHON) doc/plots.py
+	@# signoff sim judges iq_idd at every corner given, where the row holds
+	@# at tt only, so a miss there is reported after the plots are drawn
+	@status=0; \
+	    signoff sim signoff/algmix_iq.toml iq_conversion --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	        --out build/signoff/algmix_iq.pulses || status=1; \
+	    $(PYTHON) doc/plots.py && exit $$status
 
 # picture of the drawn core, doc/algmix_core_layout.png (not run by CI);
 # it needs the klayout module, which $(PYTHON_EXE) has on this machine

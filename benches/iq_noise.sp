@@ -123,6 +123,16 @@ let supply = v(vdd)[0]
 set supply = "$&supply"
 alter vhold dc = $supply
 
+* held levels of the first state, beside the running ones that
+* iq_conversion prints
+alter vstate1 dc = 0
+alter vstate0 dc = 0
+op
+echo "held_node_a_v = $&v(xa.node_a)"
+echo "held_node_b_v = $&v(xa.node_b)"
+echo "held_mix_i_p_v = $&v(xa.mix_i_p)"
+echo "held_mix_q_p_v = $&v(xa.mix_q_p)"
+
 * vectors live in their analysis' plot, so each is used at once
 foreach state 0 1 2 3
   let level = $supply * floor($state / 2)

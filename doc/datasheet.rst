@@ -447,11 +447,9 @@ frequency.
 
 Each block's shortest bench was run once at the crossings of the operating
 range, outside CI, by `make crossings` (crossings/algmix.toml, mismatch
-rows left out). The rows are judged there as at the corners. Every figure
-is with the core extracted. These figures come from the crossings run of
-the earlier design (R_mix 300 ohm, quad L 0.15 um, CC 1.8 pF, the first
-drawn core). `make crossings` was not rerun after the last changes, so
-they are a record of that design and not of the present one.
+rows left out) on the design as committed. The rows are judged there as at
+the corners. Every figure is with the core extracted. The quadrature
+version's conversion bench runs in the same target (section 17.7).
 
 ===============================  ==========  =============  ==========  ==========  ========
 Figure (bench)                   ss_cold_hv  ff_hot_lv      ss_low_rc   ff_high_rc  Limit
@@ -459,13 +457,13 @@ Figure (bench)                   ss_cold_hv  ff_hot_lv      ss_low_rc   ff_high_
 Process, vdd                     ss, 1.98 V  ff, 1.62 V     ss, 1.62 V  ff, 1.98 V
 Temperature                      -40 C       105 C          105 C       -40 C
 Passives                         high R, C   high R, low C  low R, C    high R, C
-Conversion gain, max, dB         39.0        33.1           29.8        39.9        >= 16
+Conversion gain, max, dB         39.7        33.4           30.5        40.5        >= 16
 Gain span, high range, dB        22.7        19.6           18.3        24.4        >= 12
-DSB NF estimate, dB (noise)      4.86        6.74           7.73        4.47        <= 8
-S11, dB (match)                  -17.3       -25.3          -23.8       -14.8       <= -8
-Supply current, mA (conversion)  12.0        11.8           10.7        13.1        13 at tt
-node_a, node_b least, V          0.65        0.42           0.34        0.74        >= 0.25
-VGA v1db, V (vga_compression)    0.84        0.75           0.58        0.87        >= 0.5
+DSB NF estimate, dB (noise)      4.92        7.03           7.84        4.65        <= 8
+S11, dB (match)                  -16.7       -22.0          -21.2       -14.7       <= -8
+Supply current, mA (conversion)  12.1        11.8           10.8        13.1        13 at tt
+node_a, node_b least, V          0.61        0.38           0.32        0.69        >= 0.25
+VGA v1db, V (vga_compression)    0.84        0.78           0.60        0.85        >= 0.5
 LO stage gain (lo_loop)          6.70        4.73           4.40        6.11        >= 3
 LO phase margin, deg (lo_loop)   87.6        93.3           86.4        93.3        >= 45
 LO start-up, ns (lo_start)       4.3         4.8            4.8         3.9         <= 50
@@ -477,7 +475,7 @@ supply current at ff_high_rc is 13.1 mA, above the 13 mA that the
 specification sets at the typical corner alone, so it is recorded and no
 row holds it, and `make crossings` exits 1 on it. The thinnest crossing is
 ss_low_rc (slow transistors with low resistors and capacitors at 105 C),
-where the NF estimate is 7.73 dB and v1db 0.58 V, close to ss_hot.
+where the NF estimate is 7.84 dB and v1db 0.60 V, close to ss_hot.
 
 13. Layout
 ----------
@@ -886,17 +884,226 @@ bias          reference diode on the pin, 150 uA pMOS master, CG, CS,
 L_in is 8.2 nH with 15.7 ohm in series (Q 8 at 2.44 GHz) in the upper level,
 because the kit has no inductor model.
 
-17. Status
+17. Quadrature version (algmix_iq)
+----------------------------------
+
+algmix_iq is a second macro with the same transconductor, which feeds an I
+quad and a Q quad through node_a and node_b. Each switch is driven by a pulse
+of a quarter of the LO period, so that one switch on each node conducts at a
+time and the node current is not shared between the branches except for a
+few ps at each edge. lo_quad squares each of the four LO inputs in its own
+path, whose duty loop sets 50%, and forms p0 = I and not Q, p90 = I and Q,
+p180 = not I and Q and p270 = not I and not Q with gates and drivers that
+make a small overlap. node_a reaches mix_i_p in p0, mix_q_p in p90, mix_i_n
+in p180 and mix_q_n in p270, and node_b the opposite output of the same
+branch. The bleeders stay on node_a and node_b once, the bias cell and the
+sequencer are shared, and each branch has its own VGA, with vctl and range
+shared. The single macro is unchanged.
+
+::
+
+                            +-- quad I (p0, p180) -- R_mix, 1 pF -- vga -- if_i_p/n
+     rf_in -- CG, CS -- node_a, node_b (bleeders)
+                            +-- quad Q (p90, p270) - R_mix, 1 pF -- vga -- if_q_p/n
+     lo_i_p/n, lo_q_p/n --> lo_quad (four squaring paths with duty loops, pulse gates, drivers, hold decode)
+     iref --> bias (shared);  clk, rst_n, en --> sequencer (shared) --> fc, ready
+
+17.1 Ports and views
+~~~~~~~~~~~~~~~~~~~~
+
+algmix_iq has the ports of algmix with the changes in the table below. The
+SPICE view is the subcircuit ``algmix_iq`` in spice/algmix_iq.spice, with pin
+order vdd vss rf_in lo_i_p lo_i_n lo_q_p lo_q_n lo_hold lo_state1 lo_state0
+vctl range iref en clk rst_n if_i_p if_i_n if_q_p if_q_n ready. Its leaf cells
+are algmix_iq_core, lo_quad and iq_load, with vga and bias, all xschem
+schematics. The core is not drawn yet.
+
+==============================  =========  ===================================================
+Port                            Direction  Description
+==============================  =========  ===================================================
+lo_i_p, lo_i_n, lo_q_p, lo_q_n  input      LO in quadrature, 2.30 GHz, 0.4 V peak each side
+                                           behind 50 ohm, Q lagging I by 90 degrees
+lo_hold, lo_state1, lo_state0   input      with lo_hold high, two adjacent phases are held on:
+                                           00 p0 and p90, 01 p90 and p180, 10 p180 and p270,
+                                           11 p270 and p0
+if_i_p, if_i_n, if_q_p, if_q_n  output     I and Q IF, each into 2 kohm || 0.5 pF differential
+==============================  =========  ===================================================
+
+17.2 Blocks
+~~~~~~~~~~~
+
+The new leaf cells are listed below.
+
+==============  =============================================================
+Cell            Main devices
+==============  =============================================================
+algmix_iq_core  CG, CS and their gate network as in algmix_core, two quads of
+                eight units each (nfet W 12 um L 0.18 um), two units a switch
+iq_load         bleeders as in mixer_load, R_mix 668 ohm on each of the four
+                outputs, 1 pF MIM from each output to vdd
+lo_quad         per path: 133 fF coupling, 10 kohm bias from the loop node,
+                LVT inverter, inverter, OAI hold stage and inverter; duty loop
+                of two 76 MHz low-pass filters, a degenerated nMOS pair and a
+                MIM integrator precharged by charge sharing; NAND pulse gates
+                and three skewed inverters (final p 36 um, n 19.5 um)
+==============  =============================================================
+
+R_mix is twice the single macro's because each output carries half of the
+node current on average, so the DC drop is the single macro's, and each
+branch converts 0.90 of the node current against 1.27. The 1 pF to vdd
+carries the common-mode pulse current at 4.6 GHz that both outputs of a
+branch draw in p0 and p180, and sets the IF pole near 240 MHz, so the
+differential MIMs of the single macro were left out.
+
+17.3 Performance
+~~~~~~~~~~~~~~~~
+
+The table gives every row of signoff/algmix_iq.toml at each corner from
+`signoff run signoff/algmix_iq.toml`, on the schematic of every cell with
+estimated wire loads. The conversion, compression and pulse figures are
+read 70 ns after the start, after 60 ns of fc (design notes, section 9.8).
+
+============================================  ===========  =====  =======  ======  =======  ======
+Row (bench)                                   Limit        tt     ss_cold  ss_hot  ff_cold  ff_hot
+============================================  ===========  =====  =======  ======  =======  ======
+Conversion gain I, max, dB (iq_conversion)    >= 16        37.34  38.18    32.17   38.89    37.17
+Conversion gain Q, max, dB (iq_conversion)    >= 16        37.31  38.20    32.18   38.87    37.14
+Gain imbalance Q less I, dB                   +-0.3        -0.03  0.02     0.01    -0.02    -0.03
+Phase error, deg                              +-2          -0.11  0.01     0.14    -0.05    -0.02
+Image rejection, dB                           >= 30        54.0   58.0     56.8    58.7     54.4
+Narrowest pulse, % of period                  >= 24        32.99  30.26    28.07   31.60    32.30
+Widest pulse, % of period                     <= 34        33.01  30.39    28.35   31.71    32.38
+Least overlap, ps                             >= 2         34.7   23.0     13.4    28.7     31.9
+Largest overlap, ps                           <= 40        34.9   23.3     14.4    29.1     32.1
+Held pulses outside the rails, (lo_pulses)    0            0      0        0       0        0
+DSB NF estimate I, dB (iq_noise)              <= 8         5.72   5.02     7.43    4.69     6.32
+DSB NF estimate Q, dB (iq_noise)              <= 8         5.72   4.84     7.42    4.69     6.32
+S11, 2.40 to 2.4835 GHz, dB (iq_match)        <= -8        -22.7  -21.3    -28.5   -16.3    -22.4
+Input P1dB I, low range, dBm (iq_compression) >= -16       -12.9  -14.4    -14.0   -13.6    -11.9
+Input P1dB Q, low range, dBm (iq_compression) >= -16       -12.9  -14.4    -14.0   -13.7    -12.0
+Wake-up, ns (iq_wake)                         <= 200       132.1  130.4    130.4   132.1    132.1
+Supply current, mA (iq_conversion)            <= 20 (tt)   17.3   14.9     15.8    18.4     20.4
+node_a, node_b least, V (iq_conversion)       >= 0.25      0.53   0.28     0.24    0.73     0.65
+============================================  ===========  =====  =======  ======  =======  ======
+
+The supply current row holds at tt alone, and the current reaches 20.4 mA
+at ff_hot, of which lo_quad alone takes 5.6 mA in its block bench
+(lo_pulses). The node headroom row is
+missed at ss_hot by 10 mV. The pulses there
+overlap by 13 ps at vdd/2, against 35 ps at tt, and node_a dips at each
+edge while the switches hand over. Three driver sizes were tried (design
+notes, section 9.13), and the row stands in signoff/pending with its best
+figure. Its effect on gain and noise is in the figures above, which are
+simulated with the dip. Image rejection under mismatch, over eight
+fixed-seed samples at tt in the same run, runs from 32.7 to 47.8 dB against
+30 dB.
+
+17.4 Noise
+~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so each branch's NF is estimated
+from .noise with two adjacent phases held on, in each of the four states.
+Each mixer output then carries half a node's current, as it does on average
+while running. The static terms are referred through the branch commutation
+gain c, the IF current of the running branch per RF current of the held
+one, measured at each corner with a 2.44 GHz current pushed between node_a
+and node_b. It is bounded at 0.90, the value of ideal quarter-period pulses.
+The terms ahead of the quad are weighted by two, because a branch carries a
+node's noise half the time against a quarter of its power when held. The
+two held switches on a node pass each other's channel noise, which the
+running pulses do only near their edges, so their share of each static run
+is weighted by their gm over the running LO (design notes, section 9.10).
+The figures below are from the sign-off run.
+
+============================================  =====  =======  ======  =======  ======
+Figure (iq_noise)                             tt     ss_cold  ss_hot  ff_cold  ff_hot
+============================================  =====  =======  ======  =======  ======
+Branch commutation gain c, I                  0.90   0.87     0.86    0.95     1.04
+Switch share of the static run, I, state 0    0.47   0.51     0.45    0.47     0.46
+Switch weight, running against held           0.050  0.002    0.008   0.027    0.104
+============================================  =====  =======  ======  =======  ======
+
+At ff_cold and ff_hot c reads above 0.90, which the referral bounds. The
+four held states give the same figure within 0.01 dB for each branch at
+every corner. At ss_cold the Q branch reads a higher c (0.94) than the I
+branch, and its NF estimate is 0.18 dB lower.
+
+17.5 Levels, held and running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The conversion bench prints the mean and least levels of the nodes and the
+mixer outputs over its window, and the noise bench prints the levels of its
+first held state. At tt (sign-off run and `signoff sim signoff/algmix_iq.toml
+iq_noise --corner tt`) the running mixer outputs average 1.24 V and the
+held ones sit at 1.21 V, while node_a averages 0.63 V running and sits at
+0.74 V held, because the node falls at each edge while running. The
+noise and match benches are taken in that held bias. The least mixer
+output over the corners is 1.07 V (ss_cold).
+
+17.6 Pulses
+~~~~~~~~~~~
+
+The pulses at the quad gates in the last 1.5 LO periods of the conversion
+bench at tt, ss_cold and ff_hot are shown below (`make plots`). The peak at
+ff_cold and ff_hot is 2.07 V and 2.06 V, above the 1.95 V of the kit's model
+range, as in the single macro (design notes, section 3.6).
+
+.. image:: iq_pulses.png
+
+17.7 Mismatch, quadrature error and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Image rejection in the eight mismatch samples at tt is given in the table
+below, from the sign-off run.
+
+======  =====  =====  =====  =====  =====  =====  =====  =====
+Sample  1      2      3      4      5      6      7      8
+======  =====  =====  =====  =====  =====  =====  =====  =====
+IRR, dB 40.3   43.1   32.8   32.7   47.8   45.2   39.0   34.3
+======  =====  =====  =====  =====  =====  =====  =====  =====
+
+With the platform's Q LO 2 degrees late (`make iq-skew`, tt, schematic),
+p0 and p180 widen, the gain imbalance is -0.36 dB, outside the 0.3 dB row,
+the phase error -0.39 degrees and the image rejection 33.6 dB. The run
+used final drivers of 36 um.
+
+`make crossings` runs iq_conversion at the four crossings of the operating
+range beside the single macro's benches. The rows that fail there are the
+widest pulse at ss_cold_hv (34.01% against 34%, with 39.1 ps of overlap)
+and the node headroom at ss_low_rc (0.239 V against 0.25 V). Gain is 32.3
+dB at worst (ss_low_rc), imbalance within 0.04 dB, phase error within 0.15
+degrees, image rejection at least 52.8 dB and supply current at most
+18.7 mA (ff_high_rc).
+
+17.8 Wake-up
+~~~~~~~~~~~~
+
+The wake bench runs algmix_iq with the shared sequencer as the single
+macro's does, and reads the slower of the two branches. At ss_cold the
+first wake, from cold, ends 2.4 dB below the settled gain and is still
+rising, because vbg_vga must charge four VGA coupling capacitors through
+a current source (design notes, section 9.9). The row measures settling
+against the gain at the end of each wake, so it passes there, but ready
+rises before the gain is within 1 dB of its settled value at that corner.
+The item stands in signoff/pending.
+
+18. Status
 ----------
 
-Every block is built, the core is drawn and extracted, and every row of
-the specification and of the project is met at every corner with it. The
-NF estimate at ss_hot holds the 8 dB row by 0.20 dB with the core
+Every block of algmix is built, the core is drawn and extracted, and every
+row of the specification and of the project is met at every corner with it.
+The NF estimate at ss_hot holds the 8 dB row by 0.20 dB with the core
 extracted with capacitance, and misses it with wire resistance (section
 6.1). The aims set beyond the row are not met, and stand in
 signoff/pending with the other open items.
 
-18. References
+algmix_iq is built on the schematic. Every row of signoff/algmix_iq.toml is
+met at every corner and in the mismatch samples except the node headroom at
+ss_hot, which is 10 mV short. The first wake from cold at ss_cold ends
+below the settled gain (section 17.8), and algmix_iq_core is not drawn.
+These stand in signoff/pending.
+
+19. References
 --------------
 
 The architecture follows the noise-canceling mixer with current bleeding and

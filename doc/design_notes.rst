@@ -692,3 +692,88 @@ extracted.
    xschem exited with code 10 ("undriven node bleed_sa") while an
    internal net was named only by a body label. The net now has a label
    on its wire.
+
+9.8 Gain low when a bench starts with every pulse low
+   At the operating point the LO rests, every pulse is low and the
+   mixer outputs sit at vdd. When the pulses start, the outputs fall
+   by about 0.6 V and the four VGA coupling capacitors (3.2 pF each)
+   pull the VGA gate bias line vbg_vga down with them. Its driver, a
+   current source into a diode, recovers it in hundreds of ns, so a
+   conversion bench that started with fc low read 22 dB at tt with
+   1.2 dB of imbalance, against 37 dB once settled. The IQ benches now
+   hold fc for the first 60 ns, as the sequencer does for 94 ns or more
+   at wake-up, and read from 70 ns. The gain at tt then agrees with a
+   run read at 150 ns within 0.1 dB.
+
+9.9 First wake from cold at ss_cold
+   The same charge is drawn from vbg_vga in a wake, where the line
+   itself starts from zero. At ss_cold the line is 0.86 V when fc falls
+   against 0.98 V settled, and the gain at the end of the first wake
+   (140 ns after en) is 2.4 dB below the 37.9 dB that the second wake
+   and the conversion bench read, rising slowly. The wake row measures
+   settling against the gain at the end of each wake, so it passes
+   (130.4 ns), but ready rises while the gain is still more than 1 dB
+   from its settled value at that corner. The single macro, with one
+   VGA on the line, ends its first wake 0.4 dB low there. The fix is a
+   stronger pull-up on vbg_vga during fc for two VGAs. The bias cell is
+   shared with the signed-off single macro and was not changed, and the
+   item stands in signoff/pending.
+
+9.10 Switch noise with two phases held
+   With two adjacent phases held on, the two switches on each node form
+   a pair, so each passes half of the other's channel noise to the
+   outputs. The quad was then 45 to 47% of the static output noise, and
+   the NF estimate was 9.3 dB at tt and 10.9 dB at ss_hot, against about
+   4% of quad noise in the single macro's held state. While the pulses
+   run, a node has one switch on except near the edges, and a lone
+   saturated switch passes none of its noise. measure.iq_noise therefore
+   splits the quad's share out of each static run (per-device noise),
+   and weights it by the switches' noise over the running LO against
+   the held state: sum of g_k (c_k - sum(c_j g_j) / G)^2 over the
+   switches of each node, with g their gm sampled over one IF period of
+   the running run, c their sign on the branch and G the node's total.
+   The weight is 0.02 to 0.03 at tt and 0.004 at ss_hot. The rest of the
+   RF terms is weighted by two, for the half node current that each
+   branch carries when held, and the IF chain terms by one.
+
+9.11 R_mix raised by two
+   With R_mix 472 ohm (sqrt(2) over the single macro) the NF estimate
+   without the held quad term was 8.53 dB at ss_hot in a scratch run with
+   ideal pulses, above the 8 dB row. R_mix 668 ohm halves the IF chain's
+   share against the signal. It keeps the single macro's DC drop, since
+   each output carries half the node current on average, and it costs
+   about 3 dB of input P1dB, which lands at -14.0 dBm at ss_hot against
+   -16 dBm. The differential MIMs were dropped, since the 1 pF to vdd on
+   each output already sets the IF pole near 240 MHz and filters the
+   sum product.
+
+9.12 Noise bench not settled at ss_hot
+   With a 24 ns run for the switched transfer the two branches read
+   commutation gains of 0.54 and 1.38 at ss_hot, and the NF estimates
+   11.0 and 7.1 dB, because a slow drift of the mixer outputs leaked
+   into the 140 MHz fit with opposite signs. The run is now 48 ns, and
+   both branches read 0.85 and 7.47 dB.
+
+9.13 Pulses apart on the real quad
+   Each pulse drives two 24 um switches, against the 20 um of the block
+   bench. In the macro the overlap at ss_hot was 0.4 ps with final
+   pMOS of 22.5 um, and node_a fell to 0.15 V there. Final pMOS of 30 um
+   gave 9 ps and 0.21 V, and 36 um gives 13 ps and 0.24 V, with 35 ps at
+   tt. A stronger second driver (n 8, p 19 um) with 36 um took the skew
+   out and opened gaps of 60 ps at the slow corners. The node headroom
+   row stays 10 mV short at ss_hot after these three attempts, and
+   stands in signoff/pending with its best figure. A wider overlap
+   would take tt past the 40 ps limit, so the next step is an output
+   stage whose skew tracks the corners.
+
+9.14 Last time point printed twice
+   ngspice can print the last time point of a run twice, which the
+   table reader took for a garbled log (ss_cold, ss_hot and ff_hot of
+   iq_conversion). A time equal to the one before it is now dropped,
+   and a falling time still fails.
+
+9.15 Time step too small in the fault run
+   With lo_q_p and lo_q_n swapped, the conversion run at ss_hot stopped
+   with "timestep too small" at its last point, 91.5 ns, so the fault
+   read an error rather than a failed row. The run now ends at
+   91.4567 ns.

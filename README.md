@@ -69,6 +69,40 @@ datasheet, section 6.1). Mismatch rows (eight fixed-seed samples of gain
 and NF at ss_hot and of P1dB at ff_cold) and the crossings of the
 operating range are in the datasheet.
 
+## Quadrature version
+
+algmix_iq is a second macro with the same transconductor feeding an I quad
+and a Q quad, each switch driven by a pulse of a quarter of the LO period.
+lo_quad squares the four LO inputs (lo_i_p/n, lo_q_p/n, Q lagging I by 90
+degrees) in matched paths with duty loops and forms the four pulses, and
+each branch has its own R_mix of 668 ohm with 1 pF to vdd and its own VGA.
+The bias cell and the sequencer are shared. Its SPICE view is the
+subcircuit algmix_iq in spice/algmix_iq.spice, and its cells are
+schematics (the core is not drawn yet). The table gives the rows of
+`signoff run signoff/algmix_iq.toml`, the run that CI makes, on the
+schematic with estimated wire loads. Section 17 of the datasheet has every
+corner.
+
+| Row (bench) | Limit | tt | Worst corner |
+|---|---|---|---|
+| Conversion gain of each branch, high range, max (iq_conversion) | >= 16 dB | 37.3 dB | 32.2 dB (ss_hot) |
+| Gain imbalance, Q less I (iq_conversion) | within 0.3 dB | -0.03 dB | -0.03 dB (ff_hot) |
+| Phase error, Q less I less 90 degrees (iq_conversion) | within 2 deg | -0.11 deg | 0.14 deg (ss_hot) |
+| Image rejection from the imbalance (iq_conversion) | >= 30 dB | 54.0 dB | 54.0 dB (tt); 32.7 dB in 8 mismatch samples at tt |
+| LO pulse width at the quad gates (iq_conversion) | 24 to 34 % | 33.0 % | 28.1 to 33.0 % |
+| Overlap of consecutive pulses (iq_conversion) | 2 to 40 ps | 34.7 ps | 13.4 ps (ss_hot) to 34.9 ps (tt) |
+| Held pulses outside the rails (lo_pulses) | 0 | 0 | 0 |
+| DSB NF estimate of each branch (iq_noise) | <= 8 dB | 5.72 dB | 7.43 dB (ss_hot) |
+| S11, 2.40 to 2.4835 GHz (iq_match) | <= -8 dB | -22.7 dB | -16.3 dB (ff_cold) |
+| Input P1dB of each branch, low range, min gain (iq_compression) | >= -16 dBm | -12.9 dBm | -14.4 dBm (ss_cold) |
+| Wake-up with the shared sequencer (iq_wake) | <= 200 ns | 132.1 ns | 132.1 ns (tt, ff_cold, ff_hot) |
+| Supply current at max gain (iq_conversion) | <= 20 mA at tt | 17.3 mA | |
+| node_a and node_b least over the LO cycle (iq_conversion) | >= 0.25 V | 0.53 V | 0.240 V (ss_hot), not met |
+
+A fault that swaps lo_q_p and lo_q_n at the LO input is caught by the
+phase row. `make iq-skew` runs the LO 2 degrees off quadrature at tt
+(imbalance -0.36 dB, image rejection 33.6 dB), outside CI.
+
 ## Drawn core
 
 layout/algmix_core.tcl draws algmix_core (CG, CS, the quad, the three MIMs
@@ -122,7 +156,8 @@ signoff/, printing the time of each configuration and signoff's own time
 for each check. `bash .ci/run` took 9 min 56 s on 8 cores in a fresh
 clone with an empty HOME (579 s of it for signoff/algmix.toml). `make
 plots` runs the datasheet curves and `make crossings` each block's
-shortest bench at the crossings of the operating range, both outside CI.
+shortest bench at the crossings of the operating range, with algmix_iq's
+conversion bench, both outside CI.
 `make rc` runs the noise, conversion and match benches with the core
 extracted with wire resistance, `make twotone` a two-tone run on
 transistors, and `make swing` the output compression at maximum gain,
@@ -135,9 +170,9 @@ one bench at one corner while designing.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: algmix_core, mixer_load, vga, lo_buffer, bias |
+| xschem/ | leaf cells: algmix_core, mixer_load, vga, lo_buffer, bias, and algmix_iq_core, iq_load, lo_quad of the quadrature version |
 | layout/ | the Magic Tcl script that draws algmix_core |
-| spice/ | upper levels: algmix_analog (leaves, L_in, wire loads), algmix (kit buffers, clock gate and sequencer) and sequencer_rtl (the RTL through d_cosim) |
+| spice/ | upper levels: algmix_analog (leaves, L_in, wire loads), algmix (kit buffers, clock gate and sequencer), their quadrature counterparts algmix_iq_analog and algmix_iq, and sequencer_rtl (the RTL through d_cosim) |
 | rtl/ | the sequencer in SystemVerilog |
 | tb/ | the sequencer's testbench, reference model and reset test, and their runner |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints and runner |
@@ -145,8 +180,8 @@ one bench at one corner while designing.
 | model/ | the Verilog-A model of the macro |
 | benches/ | ngspice decks, one for each bench |
 | measure/ | measurements that a deck cannot make itself and the model fit, with tests in tests/ |
-| signoff/ | configurations (whole circuit, drawn core), the locked limits and the pending list |
-| crossings/ | configuration of the crossing corners, for `make crossings` |
+| signoff/ | configurations (whole circuit, drawn core, quadrature version), the locked limits and the pending list |
+| crossings/ | the crossing corners and a configuration of each macro at them, for `make crossings` |
 | rc/ | configuration with the core extracted with wire resistance, for `make rc` |
 | doc/ | datasheet, design review, design notes, plots and their generator |
 
@@ -156,5 +191,7 @@ Every block is built and every row of the specification and of the project
 is met at every corner with the core extracted. The noise figure aims set
 beyond the row (7.5 dB at ss_hot with the core extracted, 7.7 dB with
 wire resistance and in every mismatch sample) are not met, and with wire
-resistance the estimate at ss_hot is above the row. signoff/pending lists
-what is still open.
+resistance the estimate at ss_hot is above the row. algmix_iq meets every
+row on the schematic except the node headroom at ss_hot (0.240 V against
+0.25 V), its first wake from cold at ss_cold ends below the settled gain,
+and its core is not drawn. signoff/pending lists what is still open.
