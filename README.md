@@ -153,8 +153,9 @@ On this machine's 8 cores it took 173 s, set by the wake bench. `make test` is t
 xschem cells, draws the core, compiles the sequencer and the model, runs
 the measurement tests and runs `signoff run` on every configuration in
 signoff/, printing the time of each configuration and signoff's own time
-for each check. `bash .ci/run` took 9 min 56 s on 8 cores in a fresh
-clone with an empty HOME (579 s of it for signoff/algmix.toml). `make
+for each check. `bash .ci/run` took 25 min 52 s on 8 cores in a fresh
+clone with an empty HOME (767 s of it for signoff/algmix.toml and 756 s
+for signoff/algmix_iq.toml). `make
 plots` runs the datasheet curves and `make crossings` each block's
 shortest bench at the crossings of the operating range, with algmix_iq's
 conversion bench, both outside CI.
