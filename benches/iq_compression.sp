@@ -44,7 +44,8 @@ vctl     vctl    0  0
 ven      en      0  {vdd}
 * fc for the first 60 ns, as in iq_conversion, so the VGA bias line
 * recovers from the start with every pulse low
-vfc      fc      0  pulse(0 {vdd} 0.1n 50p 50p 60n 1u)
+vfc      fc_src  0  pulse(0 {vdd} 0.1n 50p 50p 60n 1u)
+rfc      fc_src  fc 300    $ the kit buffer that drives fc in the macro
 vhold    lo_hold 0  0
 vstate1  lo_state1 0 0
 vstate0  lo_state0 0 0

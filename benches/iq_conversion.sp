@@ -37,7 +37,8 @@ ven      en      0  {vdd}
 * mixer outputs start at vdd. fc is held for the first 60 ns, as the
 * sequencer holds it for 94 ns or more at wake-up, so the VGA bias line
 * recovers from the coupling capacitors' charge before the readings.
-vfc      fc      0  pulse(0 {vdd} 0.1n 50p 50p 60n 1u)
+vfc      fc_src  0  pulse(0 {vdd} 0.1n 50p 50p 60n 1u)
+rfc      fc_src  fc 300    $ the kit buffer that drives fc in the macro
 vhold    lo_hold 0  0
 vstate1  lo_state1 0 0
 vstate0  lo_state0 0 0

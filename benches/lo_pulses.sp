@@ -24,11 +24,17 @@ rlo_in lo_isn  lo_i_n  50
 rlo_qp lo_qsp  lo_q_p  50
 rlo_qn lo_qsn  lo_q_n  50
 
-ven    en      0  pwl(0 0 {t_en} 0 {t_en+50p} {sup})
-vfc    fc      0  pwl(0 0 {t_en} 0 {t_en+50p} {sup} {t_en+t_fc} {sup} {t_en+t_fc+50p} 0)
-vhold  lo_hold 0  dc 0
-vs0    lo_state0 0 dc 0
-vs1    lo_state1 0 dc 0
+ven    en_src  0  pwl(0 0 {t_en} 0 {t_en+50p} {sup})
+vfc    fc_src  0  pwl(0 0 {t_en} 0 {t_en+50p} {sup} {t_en+t_fc} {sup} {t_en+t_fc+50p} 0)
+* each control through 300 ohm, as a kit buffer drives it in the macro
+ren    en_src  en 300
+rfc    fc_src  fc 300
+vhold  hold_src 0 dc 0
+vs0    s0_src  0  dc 0
+vs1    s1_src  0  dc 0
+rhold  hold_src lo_hold   300
+rs0    s0_src   lo_state0 300
+rs1    s1_src   lo_state1 300
 
 xdut vdd 0 lo_i_p lo_i_n lo_q_p lo_q_n en fc lo_hold lo_state0 lo_state1 p0 p90 p180 p270 lo_quad
 

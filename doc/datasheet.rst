@@ -1044,7 +1044,7 @@ output over the corners is 1.07 V (ss_cold).
 ~~~~~~~~~~~
 
 The pulses at the quad gates in the last 1.5 LO periods of the conversion
-bench at tt, ss_cold and ff_hot are shown below (`make plots`). The peak at
+bench at tt, ss_cold and ff_hot are shown below (`make plots`, schematic). The peak at
 ff_cold and ff_hot is 2.07 V and 2.06 V, above the 1.95 V of the kit's model
 range, as in the single macro (design notes, section 3.6).
 
@@ -1068,7 +1068,7 @@ the phase error -0.39 degrees and the image rejection 33.6 dB. The run
 used final drivers of 36 um.
 
 `make crossings` runs iq_conversion at the four crossings of the operating
-range beside the single macro's benches. The rows that fail there are the
+range beside the single macro's benches, on the schematic. The rows that fail there are the
 widest pulse at ss_cold_hv (34.01% against 34%, with 39.1 ps of overlap)
 and the node headroom at ss_low_rc (0.239 V against 0.25 V). Gain is 32.3
 dB at worst (ss_low_rc), imbalance within 0.04 dB, phase error within 0.15

@@ -702,8 +702,9 @@ extracted.
    conversion bench that started with fc low read 22 dB at tt with
    1.2 dB of imbalance, against 37 dB once settled. The IQ benches now
    hold fc for the first 60 ns, as the sequencer does for 94 ns or more
-   at wake-up, and read from 70 ns. The gain at tt then agrees with a
-   run read at 150 ns within 0.1 dB.
+   at wake-up, and read from 70 ns. With the first pulse drivers the
+   gain at tt then agreed within 0.1 dB with a run read at 150 ns
+   (37.08 and 37.01 dB, schematic).
 
 9.9 First wake from cold at ss_cold
    The same charge is drawn from vbg_vga in a wake, where the line
@@ -722,9 +723,10 @@ extracted.
 9.10 Switch noise with two phases held
    With two adjacent phases held on, the two switches on each node form
    a pair, so each passes half of the other's channel noise to the
-   outputs. The quad was then 45 to 47% of the static output noise, and
-   the NF estimate was 9.3 dB at tt and 10.9 dB at ss_hot, against about
-   4% of quad noise in the single macro's held state. While the pulses
+   outputs. The quad was then 45 to 51% of the static output noise over
+   the corners, and the NF estimate was 9.3 dB at tt and 10.9 dB at
+   ss_hot in a scratch run with ideal pulses, against about 4% of quad
+   noise in the single macro's held state. While the pulses
    run, a node has one switch on except near the edges, and a lone
    saturated switch passes none of its noise. measure.iq_noise therefore
    splits the quad's share out of each static run (per-device noise),
@@ -732,7 +734,8 @@ extracted.
    the held state: sum of g_k (c_k - sum(c_j g_j) / G)^2 over the
    switches of each node, with g their gm sampled over one IF period of
    the running run, c their sign on the branch and G the node's total.
-   The weight is 0.02 to 0.03 at tt and 0.004 at ss_hot. The rest of the
+   In the sign-off run (schematic) the weight is 0.050 at tt, 0.008 at
+   ss_hot and at most 0.10 (ff_hot). The rest of the
    RF terms is weighted by two, for the half node current that each
    branch carries when held, and the IF chain terms by one.
 
@@ -752,7 +755,8 @@ extracted.
    commutation gains of 0.54 and 1.38 at ss_hot, and the NF estimates
    11.0 and 7.1 dB, because a slow drift of the mixer outputs leaked
    into the 140 MHz fit with opposite signs. The run is now 48 ns, and
-   both branches read 0.85 and 7.47 dB.
+   in the sign-off run (schematic) both branches read 0.86 and 7.43 dB
+   at ss_hot.
 
 9.13 Pulses apart on the real quad
    Each pulse drives two 24 um switches, against the 20 um of the block
@@ -777,3 +781,23 @@ extracted.
    with "timestep too small" at its last point, 91.5 ns, so the fault
    read an error rather than a failed row. The run now ends at
    91.4567 ns.
+
+9.16 Control-block traps in the noise bench
+   A vector made with let lives in the plot of the analysis before it,
+   so a loop counter kept as a vector vanished at the next op and the
+   loop stopped. The bench counts with foreach and a shell variable. A
+   variable followed by an underscore or a dot in a file name is read
+   as a longer name (state_0, state.raw), so the names are written
+   with braces ({$state}_0). A save list given in the control block
+   also limits the later analyses, so the bench restores it with save
+   all after the running transient, whose gm vectors only a save list
+   can record.
+
+9.17 Held levels in a scratch run
+   A scratch operating point with the four LO inputs tied to one 0 V
+   node and no source resistors put mix_i_p at 0.96 V in the held
+   state, against 1.24 V running, before the final pulse drivers. Its
+   cause was not traced. The noise bench, with each LO input at rest
+   behind its own 50 ohm, reads 1.21 V held at tt, and now prints its
+   held levels, so that they come from the bench itself.
+

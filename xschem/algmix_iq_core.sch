@@ -179,3 +179,18 @@ N 2000 -640 2180 -640 {lab=mix_q_n}
 N 2180 -640 2720 -640 {lab=mix_q_n}
 N 2720 -640 2900 -640 {lab=mix_q_n}
 N 2900 -640 3900 -640 {lab=mix_q_n}
+T {unit 12 um} 1040 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 1220 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 1400 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 1580 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 1760 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 1940 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 2120 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 2300 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 2480 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 2660 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 2840 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 3020 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 3200 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 3380 -340 0 0 0.2 0.2 {}
+T {unit 12 um} 3560 -340 0 0 0.2 0.2 {}

@@ -97,3 +97,7 @@ N 420 -300 900 -300 {lab=vdd}
 N 900 -300 1300 -300 {lab=vdd}
 N 1300 -300 1900 -300 {lab=vdd}
 N 1900 -300 2300 -300 {lab=vdd}
+T {R_mix} 1320 -260 0 0 0.2 0.2 {}
+T {R_mix} 2320 -260 0 0 0.2 0.2 {}
+T {pulse current shunt} 1430 240 0 0 0.2 0.2 {}
+T {pulse current shunt} 2430 240 0 0 0.2 0.2 {}
