@@ -966,11 +966,11 @@ read 70 ns after the start, after 60 ns of fc (design notes, section 9.8).
 ============================================  ===========  =====  =======  ======  =======  ======
 Row (bench)                                   Limit        tt     ss_cold  ss_hot  ff_cold  ff_hot
 ============================================  ===========  =====  =======  ======  =======  ======
-Conversion gain I, max, dB (iq_conversion)    >= 16        37.34  38.18    32.17   38.89    37.17
+Conversion gain I, max, dB (iq_conversion)    >= 16        37.34  38.18    32.17   38.88    37.17
 Conversion gain Q, max, dB (iq_conversion)    >= 16        37.31  38.20    32.18   38.87    37.14
 Gain imbalance Q less I, dB                   +-0.3        -0.03  0.02     0.01    -0.02    -0.03
-Phase error, deg                              +-2          -0.11  0.01     0.14    -0.05    -0.02
-Image rejection, dB                           >= 30        54.0   58.0     56.8    58.7     54.4
+Phase error, deg                              +-2          -0.11  0.01     0.14    -0.05    -0.03
+Image rejection, dB                           >= 30        54.3   58.5     56.8    59.1     54.6
 Narrowest pulse, % of period                  >= 24        32.99  30.26    28.07   31.60    32.30
 Widest pulse, % of period                     <= 34        33.01  30.39    28.35   31.71    32.38
 Least overlap, ps                             >= 2         34.7   23.0     13.4    28.7     31.9
@@ -995,7 +995,7 @@ edge while the switches hand over. Three driver sizes were tried (design
 notes, section 9.13), and the row stands in signoff/pending with its best
 figure. Its effect on gain and noise is in the figures above, which are
 simulated with the dip. Image rejection under mismatch, over eight
-fixed-seed samples at tt in the same run, runs from 32.7 to 47.8 dB against
+fixed-seed samples at tt in the same run, runs from 32.7 to 47.9 dB against
 30 dB.
 
 17.4 Noise
@@ -1059,7 +1059,7 @@ below, from the sign-off run.
 ======  =====  =====  =====  =====  =====  =====  =====  =====
 Sample  1      2      3      4      5      6      7      8
 ======  =====  =====  =====  =====  =====  =====  =====  =====
-IRR, dB 40.3   43.1   32.8   32.7   47.8   45.2   39.0   34.3
+IRR, dB 40.4   43.0   32.9   32.7   47.9   45.1   39.0   34.3
 ======  =====  =====  =====  =====  =====  =====  =====  =====
 
 With the platform's Q LO 2 degrees late (`make iq-skew`, tt, schematic),

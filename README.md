@@ -88,7 +88,7 @@ corner.
 | Conversion gain of each branch, high range, max (iq_conversion) | >= 16 dB | 37.3 dB | 32.2 dB (ss_hot) |
 | Gain imbalance, Q less I (iq_conversion) | within 0.3 dB | -0.03 dB | -0.03 dB (ff_hot) |
 | Phase error, Q less I less 90 degrees (iq_conversion) | within 2 deg | -0.11 deg | 0.14 deg (ss_hot) |
-| Image rejection from the imbalance (iq_conversion) | >= 30 dB | 54.0 dB | 54.0 dB (tt); 32.7 dB in 8 mismatch samples at tt |
+| Image rejection from the imbalance (iq_conversion) | >= 30 dB | 54.3 dB | 54.3 dB (tt); 32.7 dB in 8 mismatch samples at tt |
 | LO pulse width at the quad gates (iq_conversion) | 24 to 34 % | 33.0 % | 28.1 to 33.0 % |
 | Overlap of consecutive pulses (iq_conversion) | 2 to 40 ps | 34.7 ps | 13.4 ps (ss_hot) to 34.9 ps (tt) |
 | Held pulses outside the rails (lo_pulses) | 0 | 0 | 0 |
@@ -153,8 +153,8 @@ On this machine's 8 cores it took 173 s, set by the wake bench. `make test` is t
 xschem cells, draws the core, compiles the sequencer and the model, runs
 the measurement tests and runs `signoff run` on every configuration in
 signoff/, printing the time of each configuration and signoff's own time
-for each check. `bash .ci/run` took 25 min 52 s on 8 cores in a fresh
-clone with an empty HOME (767 s of it for signoff/algmix.toml and 756 s
+for each check. `bash .ci/run` took 23 min 4 s on 8 cores in a fresh
+clone with an empty HOME (732 s of it for signoff/algmix.toml and 630 s
 for signoff/algmix_iq.toml). `make
 plots` runs the datasheet curves and `make crossings` each block's
 shortest bench at the crossings of the operating range, with algmix_iq's
