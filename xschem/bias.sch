@@ -123,14 +123,14 @@ C {devices/lab_pin.sym} 1200 10 0 0 {name=l60 sig_type=std_logic lab=cg_s}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 40 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {152 ohm, ten times the L_in series R} 1230 30 0 0 0.2 0.2 {}
-T {CS replica, 1/20 of the CS} 1600 -200 0 0 0.3 0.3 {}
+T {CS replica, 1/30 of the CS (1/20 in algmix_iq)} 1600 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MRCS L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -130 0 0 {name=l63 sig_type=std_logic lab=cs_d}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l64 sig_type=std_logic lab=cs_d}
 C {devices/lab_pin.sym} 1620 -70 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -100 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {CS W/20 at 120 uA for 2.2 mA with the CS V_DS} 1660 -110 0 0 0.2 0.2 {}
-T {bleeder replica, half a bleeder} 2000 -200 0 0 0.3 0.3 {}
+T {8 um at 120 uA: 3.0 mA in the 240 um CS at its V_DS} 1660 -110 0 0 0.2 0.2 {}
+T {bleeder replica, 40 um at 0.15 mA sets vbp_bleed} 2000 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=MNBL L=1 W=113.4 nf=57 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -130 0 0 {name=l67 sig_type=std_logic lab=nbl_d}
 C {devices/lab_pin.sym} 1980 -100 0 0 {name=l68 sig_type=std_logic lab=iref}
