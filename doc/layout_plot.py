@@ -15,7 +15,7 @@ GDS = "build/layout/algmix_core.gds"
 PNG = "doc/algmix_core_layout.png"
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-WIDTH, HEIGHT = 1200, 720  # pixels; the core is about 99 x 59 um
+WIDTH, HEIGHT = 1200, 720  # pixels; the core is about 118 x 70 um
 
 # what the picture shows: wells and implants off, wiring on
 SHOWN = {(65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44),
