@@ -13,7 +13,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings rc swing twotone iq-skew flow gatelevel clean
+.PHONY: all deps netlist layout layout-plot main test pytest signoff plots crossings rc current-table swing twotone iq-skew flow gatelevel clean
 
 all: netlist
 
@@ -141,15 +141,32 @@ crossings: netlist
 # Core with wire resistance, outside CI
 # ----------------------------------------------------------------------
 # The noise, conversion and match benches with the core extracted with
-# the resistance of its wires too. Sign-off extracts capacitance only.
+# the resistance of its wires too, and the resistance of each of the
+# core's nets from its source to its devices, read from the same
+# extraction. Sign-off extracts capacitance only.
 
 RC_BENCHES := noise conversion match
 RC_CORNERS := tt,ss_hot
 
-rc: netlist
+rc: netlist deps
 	signoff sim rc/algmix.toml $(RC_BENCHES) --corner $(RC_CORNERS) \
 	    --samples 0 --out build/rc -j $(JOBS)
 	@cat build/rc/spec/table.md
+	@echo
+	$(PYTHON) -m measure.wire_resistance build/rc/spec/noise/ss_hot/cells.spice
+
+# ----------------------------------------------------------------------
+# Core current table, outside CI
+# ----------------------------------------------------------------------
+# Each DC element of the drawn core as the layout script reads it back,
+# loaded with the held currents of core_currents at ff_hot, against the
+# technology LEF's limits derated for 105 C.
+
+current-table: netlist deps
+	signoff sim signoff/algmix.toml core_currents --corner ff_hot --samples 0 \
+	    --out build/currents -j 1
+	$(PYTHON) -m measure.current_table build/layout/algmix_core.log \
+	    build/currents/spec/core_currents/ff_hot/run.log
 
 # ----------------------------------------------------------------------
 # Output swing, outside CI
