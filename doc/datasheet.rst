@@ -15,11 +15,18 @@ VGA. The macro turns a single-ended 50 ohm input at 2.44 GHz into a
 differential 140 MHz IF with the LO at 2.30 GHz, and it wakes from power-down
 within 200 ns for duty-cycled listening.
 
-The common-gate (CG) device sets the input match, and the common-source (CS)
-device on the same node gives the opposite phase. The CG channel noise reaches
-both quad inputs in phase and cancels differentially. Bleeder current sources
-at the quad's source nodes take part of the DC current, so the quad and its
-loads carry less. The VGA is a cascode pair loaded by a fixed resistor in
+The common-gate (CG) device sets the input match at 20 mS, and the
+common-source (CS) device on the same node gives the opposite phase. The CG
+channel noise reaches both quad inputs in phase and cancels differentially
+where the CS's drive equals the CG's. The CS is made about 1.9 times the
+CG's gm instead (37 against 19.4 mS at tt), because with equal loads the two
+devices add about their excess noise factor to the noise figure whatever
+the CS size, while the larger CS signal lowers the share of R_mix, the
+quad and the VGA. The CG residue this leaves is about 1% of the added noise
+(section 6), and the currents on node_a and node_b are no longer equal.
+Bleeder current sources at the quad's source nodes take part of the DC
+current, the node_b one the CS's excess over the CG, so the quad and its
+loads carry about 1.75 mA a side. The VGA is a cascode pair loaded by a fixed resistor in
 parallel with a triode pMOS set by vctl, and a range pin shorts a degeneration
 resistor between its split tails. A common-mode loop holds the VGA outputs at
 3/4 vdd. An inverter-chain LO buffer squares the bench LO, and a bias cell
@@ -184,37 +191,36 @@ from the Verilog-A model fitted at each corner (section 15).
 ======================================  ==========  =====  =======  ======  =======  ======
 Figure (bench)                          Limit       tt     ss_cold  ss_hot  ff_cold  ff_hot
 ======================================  ==========  =====  =======  ======  =======  ======
-Conversion gain, max, dB (conversion)   >= 16       36.0   37.3     30.8    37.4     35.9
-Gain span, high range, dB               >= 12       21.5   19.9     18.3    23.9     22.1
-Input P1dB, low range, dBm              >= -16      -10.8  -11.7    -10.9   -11.5    -10.3
-DSB NF estimate, dB (noise)             <= 8        6.02   5.42     7.80    4.88     6.68
-S11, 2.40 to 2.4835 GHz, dB (match)     <= -8       -20.0  -19.5    -19.4   -15.7    -19.7
+Conversion gain, max, dB (conversion)   >= 16       37.0   38.1     31.8    38.3     36.5
+Gain span, high range, dB               >= 12       21.5   19.8     18.3    23.9     22.0
+Input P1dB, low range, dBm              >= -16      -11.6  -12.9    -11.6   -12.2    -10.8
+DSB NF estimate, dB (noise)             <= 8        5.67   5.16     7.34    4.65     6.07
+S11, 2.40 to 2.4835 GHz, dB (match)     <= -8       -18.7  -18.5    -19.5   -14.9    -18.2
 Wake-up, ns (wake)                      <= 200      128.6  130.4    130.4   128.6    128.6
 Ready after settling, ns (wake)         >= 0        24.6   25.4     25.4    24.5     24.5
-Gain after wake-up, dB (wake)           >= 16       36.0   36.9     30.9    37.3     36.0
-Supply current, mA (conversion)         <= 13 (tt)  11.8   9.9      10.8    12.9     14.1
-Model error, max gain, dB (model)       <= 1        0.45   0.17     0.54    0.20     0.40
-VGA v1db, V (vga_compression)           >= 0.5      0.74   0.68     0.60    0.63     0.98
-node_a, node_b least, V (conversion)    >= 0.25     0.48   0.43     0.32    0.71     0.63
+Gain after wake-up, dB (wake)           >= 16       37.0   37.2     31.8    38.1     36.6
+Supply current, mA (conversion)         <= 13 (tt)  12.9   10.8     11.7    14.1     15.3
+Model error, max gain, dB (model)       <= 1        0.51   0.30     0.56    0.28     0.39
+VGA v1db, V (vga_compression)           >= 0.5      0.74   0.68     0.60    0.63     0.97
+node_a, node_b least, V (conversion)    >= 0.25     0.47   0.42     0.30    0.70     0.61
 LO stage gain at 2.30 GHz (lo_loop)     >= 3        5.80   4.96     4.37    5.82     5.20
 LO loop phase margin, deg (lo_loop)     >= 45       89.4   86.2     87.8    92.1     94.0
 LO start-up, ns (lo_start)              <= 50       3.9    5.2      6.1     2.6      3.9
 VGA common-mode overshoot, % (cm_loop)  <= 20       3.0    2.7      1.3     3.4      3.3
-Reference settling, ns (ref_start)      <= 94       41.7   27.4     51.9    37.4     55.8
-IIP3, low range, min gain, dBm (model)  >= -8       -0.5   -1.9     -2.0    -0.5     -0.9
+Reference settling, ns (ref_start)      <= 94       39.9   27.4     51.1    35.9     55.6
+IIP3, low range, min gain, dBm (model)  >= -8       -1.7   -3.2     -3.2    -1.5     -0.7
 ======================================  ==========  =====  =======  ======  =======  ======
 
 The supply current row holds at tt alone, as the specification sets it,
-and the other corners are printed and gate nothing. The IIP3 row is a
-stretch row from the model. The other stretch rows gate nothing either:
-the power-down current with the LO and clock running is 1.12 uA at
-ff_hot (at most 2 uA asked), and the LO-to-IF feedthrough at the IF output
-over eight fixed-seed mismatch samples at tt runs from -37.0 to
--29.4 dBV. The NF estimate at ss_hot is 7.46 dB on the schematic and
-7.80 dB with the core extracted, so the layout costs 0.34 dB there and
-leaves 0.20 dB to the row. The aim of 7.5 dB for this figure is not met
-(design notes, section 1.11), and with wire resistance the estimate
-exceeds the row (section 6.1). The sequencer rows (section 14) are
+and the other corners are printed and gate nothing. At tt it is
+12.85 mA, 0.15 mA under the limit, because the CS carries 3.0 mA
+(section 6). The IIP3 row is a stretch row from the model. The other
+stretch rows gate nothing either: the power-down current with the LO and
+clock running is 1.13 uA at ff_hot (at most 2 uA asked), and the
+LO-to-IF feedthrough at the IF output over eight fixed-seed mismatch
+samples at tt runs from -32.3 to -26.6 dBV. The NF estimate at ss_hot is
+7.34 dB with the core extracted and 7.61 dB with wire resistance as well
+(section 6.1). The sequencer rows (section 14) are
 met: no failed check in its testbench, no unknown output after reset, and
 a routed block with 4.91 ns of setup and 0.093 ns of hold slack and no
 violation.
@@ -239,31 +245,34 @@ block.
 ======================================  ===============  ===============
 Block                                   tt, % / dB       ss_hot, % / dB
 ======================================  ===============  ===============
-CS with RG and CC                       67.6 / 3.00      60.8 / 3.00
-R_mix                                   15.9 / 0.54      17.6 / 0.68
-VGA with bleeders and loop              5.0 / 0.16       8.4 / 0.31
-Quad                                    4.2 / 0.14       5.3 / 0.19
-Bleeders with degeneration              4.0 / 0.13       4.0 / 0.14
-L_in loss                               2.3 / 0.07       1.8 / 0.06
-CG                                      0.5 / 0.02       1.7 / 0.06
-LO buffer                               0.4 / 0.01       0.3 / 0.01
+CS with RG and CC                       67.7 / 2.88      61.9 / 2.97
+R_mix                                   13.9 / 0.46      15.8 / 0.59
+VGA with bleeders and loop              4.4 / 0.14       7.6 / 0.27
+Quad                                    5.5 / 0.17       6.6 / 0.24
+Bleeders with degeneration              4.0 / 0.13       3.9 / 0.14
+L_in loss                               2.6 / 0.08       2.0 / 0.07
+CG                                      0.9 / 0.03       1.1 / 0.04
+LO buffer                               1.0 / 0.03       0.9 / 0.03
 IF load                                 0.1 / 0.00       0.2 / 0.01
 Bias lines                              0.0 / 0.00       0.0 / 0.00
-Commutation gain c                      0.625            0.626
-NF estimate                             5.83 dB          7.45 dB
+Commutation gain c                      0.627            0.627
+NF estimate                             5.47 dB          6.99 dB
 ======================================  ===============  ===============
 
-With equal loads and the CG noise cancelled, the CS and CG together add
-about gamma to the noise factor whatever their size, so the CS share is a
-floor of this architecture. The last changes were aimed at the rest: a
-quad of L 0.18 um, whose higher threshold keeps it saturated at ff_hot
-with R_mix raised to 334 ohm, and a 3.2 pF CC with RG at 2.1 kohm for
-the same settling, which lose less of the CS drive to its gate
-capacitance. Together they took the schematic's NF estimate at ss_hot
-from 7.58 to 7.45 dB (design notes, section 1.11). The core's wiring then
-adds 0.34 dB at ss_hot (7.80 dB in the sign-off run), most of it on node_b (0.20 dB, mainly its
-29 fF to vss and 10 fF to cs_gate), cs_gate (0.10 dB) and node_a
-(0.05 dB), from runs with each group of extracted capacitors removed.
+With equal loads the CS and CG together add about gamma (1.7 to 1.8 in
+the kit's model at 105 C) to the noise factor whatever the CS size, so
+the CS share is a floor of this architecture. A CS larger than the CG
+still lowers the figure, because its larger signal lowers the share of
+R_mix, the quad, the bleeders and the VGA, at the price of a CG residue
+(the CG's share above, against 0.5% at tt with the CS at 27 mS). The CS
+is therefore W 240 um (37 mS at tt, 1.9 times the CG), and the node_b
+bleeder takes the CS's added DC, so that the quad, R_mix and the P1dB
+see the same DC as before. Both bleeders were made smaller, because
+their drain capacitance on node_a and node_b cost as much as the
+wiring's. These changes and a smaller input shunt (CIN) took the schematic's NF
+estimate at ss_hot from 7.45 to 6.99 dB (design notes, sections 1.12 and
+1.13). The core's wiring adds 0.35 dB at ss_hot (7.34 dB in the sign-off
+run).
 
 6.1 Wire resistance
 ~~~~~~~~~~~~~~~~~~~
@@ -277,38 +286,58 @@ table sets its figures beside those of the sign-off run.
 Figure (bench)                        tt, C    tt, RC   ss_hot,  ss_hot,
                                                         C        RC
 ====================================  =======  =======  =======  =======
-Conversion gain, max, dB (conversion) 35.96    34.82    30.76    29.70
-DSB NF estimate, dB (noise)           6.02     6.44     7.80     8.21
-S11, dB (match)                       -20.0    -23.1    -19.4    -19.4
-Supply current, mA (conversion)       11.80    11.60    10.79    10.64
-node_a, node_b least, V (conversion)  0.48     0.46     0.32     0.31
+Conversion gain, max, dB (conversion) 36.96    35.59    31.76    30.50
+DSB NF estimate, dB (noise)           5.67     5.87     7.34     7.61
+S11, dB (match)                       -18.7    -21.2    -19.5    -19.7
+Supply current, mA (conversion)       12.85    12.59    11.71    11.52
+node_a, node_b least, V (conversion)  0.47     0.45     0.30     0.29
 ====================================  =======  =======  =======  =======
 
-With resistance the NF estimate at ss_hot is above the specification's
-8 dB. That is not a sign-off figure, and no row holds it, but it means
-that the noise row rests on the capacitance-only extraction at that
-corner. Most of the difference comes from the CS gate network
-(0.12 dB, 5.2 ohm from CC to the gates, 4.3 ohm of it the fingers' own
-poly and contacts inside the row) and the CS source return (0.12 dB,
-1.75 ohm, 1.6 ohm of it inside the row), then rf_in and the quad lines
-(0.04 dB each), from rc runs with one net's resistance kept at a time.
-The first drawing of the core gave 9.23 dB there.
+With resistance the NF estimate at ss_hot is 7.61 dB, 0.39 dB under the
+specification's 8 dB. `make rc` also reads the resistance of each of
+the core's paths from the same extraction (measure.wire_resistance,
+ss_hot), each from its source to its devices tied together, as the table
+gives.
+
+===========  =====================================  =====  =======
+Path         From, to                               Sinks  ohm
+===========  =====================================  =====  =======
+cs_gate      CC top plate, CS gates                 120    3.39
+vb_cg        CBYP top plate, CG gates               40     9.68
+vss_cs       vss pin, CS sources                    120    1.29
+rf_in        rf_in pin, CG sources                  40     2.55
+node_a_cg    node_a pin, CG drains                  40     3.64
+node_a_quad  node_a pin, quad sources               24     5.00
+node_b_cs    node_b pin, CS drains                  120    1.80
+node_b_quad  node_b pin, quad sources               24     4.59
+lo_p         lo_p pin, quad gates                   24     13.98
+lo_n         lo_n pin, quad gates                   24     13.54
+mix_p        mix_p pin, quad drains                 24     4.75
+mix_n        mix_n pin, quad drains                 24     5.03
+===========  =====================================  =====  =======
+
+Keeping one net's resistance at a time, on a drawing close to this one,
+put the largest shares on the lo lines (57 mdB), node_b (41 mdB) and
+rf_in (26 mdB), and cs_gate costs about 34 mdB an ohm. In the RC
+netlist the CS body reaches vss only through the li of its tap ring, and
+tying it to vss raised the figure by 0.11 dB, so the RC figure leans on a
+body tie that neither netlist models as silicon would (design notes,
+section 1.12).
 
 7. Mismatch
 -----------
 
 The rows below run eight fixed-seed mismatch samples at the corner where
 each figure is thinnest, and every sample must hold the specification's
-limit. The figures are from the sign-off run. The worst NF sample,
-7.93 dB, misses the aim of 7.7 dB set for it (design notes, section
-1.11), and holds the row by 0.07 dB.
+limit. The figures are from the sign-off run. The worst NF sample is
+7.42 dB, 0.08 dB above the nominal figure.
 
 ============================================  ==========  ==========  ====================
 Row (bench, corner)                           Limit       Worst       Spread
 ============================================  ==========  ==========  ====================
-Conversion gain, max (conversion, ss_hot)     >= 16 dB    30.35 dB    30.35 to 31.02 dB
-NF estimate (noise, ss_hot)                   <= 8 dB     7.93 dB     7.77 to 7.93 dB
-Input P1dB, low range (compression, ff_cold)  >= -16 dBm  -12.12 dBm  -12.12 to -10.85 dBm
+Conversion gain, max (conversion, ss_hot)     >= 16 dB    31.34 dB    31.34 to 31.98 dB
+NF estimate (noise, ss_hot)                   <= 8 dB     7.42 dB     7.23 to 7.42 dB
+Input P1dB, low range (compression, ss_cold)  >= -16 dBm  -13.37 dBm  -13.37 to -12.38 dBm
 ============================================  ==========  ==========  ====================
 
 8. LO drive at the quad
@@ -323,26 +352,26 @@ sign-off run.
 ============================  ====  =======  ======  =======  ======
 Figure (conversion)           tt    ss_cold  ss_hot  ff_cold  ff_hot
 ============================  ====  =======  ======  =======  ======
-Crossing level, V             1.39  1.55     1.19    1.70     1.60
-Crossing level, share of vdd  0.77  0.96     0.73    0.86     0.81
-Duty above vdd/2, %           56.5  69.5     56.8    57.4     57.3
-Both gates above vdd/2, %     12.4  38.8     13.5    14.5     14.0
+Crossing level, V             1.38  1.55     1.18    1.70     1.59
+Crossing level, share of vdd  0.77  0.95     0.73    0.86     0.80
+Duty above vdd/2, %           56.7  69.6     57.0    57.5     57.4
+Both gates above vdd/2, %     12.7  38.9     13.8    14.6     14.2
 Peak level, V                 1.91  1.76     1.72    2.09     2.06
-Overshoot above vdd, mV       107   138      99      109      81
+Overshoot above vdd, mV       106   139      97      110      81
 ============================  ====  =======  ======  =======  ======
 
 The final inverters are skewed so that the gates cross at 0.7 vdd or
 above, which keeps node_a and node_b above the CG V_dsat through every
 crossing (node_headroom row). At ss_cold the slow edges push the crossing
-to 0.97 vdd, and both quad halves conduct for 38.4% of the period. For a
+to 0.95 vdd, and both quad halves conduct for 38.9% of the period. For a
 commutating waveform with a dead share o, the fundamental falls as
 cos(pi o / 2), which is 1.7 dB at ss_cold. That corner still has the
-highest conversion gain but one (37.3 dB) and the lowest NF estimate but one
-(5.42 dB), and even if all of the added noise rose by that 1.7 dB its NF
+highest conversion gain but one (38.1 dB) and the lowest NF estimate but one
+(5.16 dB), and even if all of the added noise rose by that 1.7 dB its NF
 would stay under 7 dB, so the spread is accepted. The overshoot is a
 capacitive kick at each edge. The quad's gate oxide sees the gate less
 node_a or node_b, at most about 1.4 V (ff_cold: 2.09 V peak and
-0.71 V least node). The peak at ff_cold and ff_hot is above the 1.98 V
+0.70 V least node). The peak at ff_cold and ff_hot is above the 1.98 V
 supply and the 1.95 V to which the kit's device documentation gives its
 models (design notes, section 3.6). No row holds these figures. The
 waveforms below are the last two LO periods of the lo_start runs at tt,
@@ -400,8 +429,8 @@ is flat above about 0.67 vdd, where the triode pMOS is fully off.
 =====================  ==========  ============  ==============  ================
 Gain, dB (gain_curve)  vctl 0, tt  vctl vdd, tt  vctl 0, ss_hot  vctl vdd, ss_hot
 =====================  ==========  ============  ==============  ================
-High range             14.5        36.0          12.4            30.8
-Low range              2.2         24.1          2.4             21.0
+High range             15.5        37.0          13.5            31.8
+Low range              3.3         25.1          3.5             22.0
 =====================  ==========  ============  ==============  ================
 
 .. image:: gain_vctl.png
@@ -413,8 +442,9 @@ The input P1dB is taken in the low range at vctl 0 from one transient with
 six RF steps of -30, -20, -15, -12, -9 and -6 dBm, each settled for 5.5 ns
 and read over the next two IF periods at 140 MHz. Beyond the 1 dB point
 the gain falls steeply, by 6.5 dB at -6 dBm at tt. The curves
-below are from the tt run of `make main` (-10.8 dBm) and an ff_cold run of
-`make plots` (-11.5 dBm).
+below are from the tt run of `make main` (-11.6 dBm) and an ff_cold run of
+`make plots` (-12.2 dBm). The lowest P1dB is at ss_cold (-12.9 dBm,
+section 5).
 
 .. image:: compression.png
 
@@ -426,15 +456,15 @@ the other blocks as schematics. The table gives its figures.
 =====================================  ======  ======
 Figure (out_compression)               tt      ss_hot
 =====================================  ======  ======
-Gain at -50 dBm, dB                    36.0    30.8
-Input P1dB, dBm                        -28.4   -25.7
-Output at the 1 dB point, V peak diff  0.644   0.530
+Gain at -50 dBm, dB                    37.0    31.8
+Input P1dB, dBm                        -29.2   -26.5
+Output at the 1 dB point, V peak diff  0.648   0.530
 =====================================  ======  ======
 
 The upper swing of if_p and if_n into the pMOS loads limits first. The
 common-mode trim pMOS leaves saturation near -34 dBm and the output
-bleeders soon after, while the cascodes keep about 30 mV or more at the
-1 dB point at ss_hot. No row holds these figures.
+bleeders soon after, while the cascodes keep about 0.1 V at the 1 dB
+point at ss_hot. No row holds these figures.
 
 The S11 curves below are from the match bench at every corner (`make
 plots`), with the quad held in the worse of its two states at each
@@ -457,12 +487,12 @@ Figure (bench)                   ss_cold_hv  ff_hot_lv      ss_low_rc   ff_high_
 Process, vdd                     ss, 1.98 V  ff, 1.62 V     ss, 1.62 V  ff, 1.98 V
 Temperature                      -40 C       105 C          105 C       -40 C
 Passives                         high R, C   high R, low C  low R, C    high R, C
-Conversion gain, max, dB         39.7        33.4           30.5        40.5        >= 16
-Gain span, high range, dB        22.7        19.6           18.3        24.4        >= 12
-DSB NF estimate, dB (noise)      4.92        7.03           7.84        4.65        <= 8
-S11, dB (match)                  -16.7       -22.0          -21.2       -14.7       <= -8
-Supply current, mA (conversion)  12.1        11.8           10.8        13.1        13 at tt
-node_a, node_b least, V          0.61        0.38           0.32        0.69        >= 0.25
+Conversion gain, max, dB         40.8        34.2           31.5        41.5        >= 16
+Gain span, high range, dB        22.7        19.5           18.2        24.4        >= 12
+DSB NF estimate, dB (noise)      4.65        6.52           7.40        4.36        <= 8
+S11, dB (match)                  -15.9       -20.4          -20.5       -14.1       <= -8
+Supply current, mA (conversion)  13.1        12.9           11.7        14.4        13 at tt
+node_a, node_b least, V          0.59        0.37           0.30        0.67        >= 0.25
 VGA v1db, V (vga_compression)    0.84        0.78           0.60        0.85        >= 0.5
 LO stage gain (lo_loop)          6.70        4.73           4.40        6.11        >= 3
 LO phase margin, deg (lo_loop)   87.6        93.3           86.4        93.3        >= 45
@@ -471,27 +501,30 @@ VGA common-mode overshoot, %     3.1         2.5            1.9         3.2     
 ===============================  ==========  =============  ==========  ==========  ========
 
 Every block works at every crossing, and every row is met there. The
-supply current at ff_high_rc is 13.1 mA, above the 13 mA that the
-specification sets at the typical corner alone, so it is recorded and no
-row holds it, and `make crossings` exits 1 on it. The thinnest crossing is
-ss_low_rc (slow transistors with low resistors and capacitors at 105 C),
-where the NF estimate is 7.84 dB and v1db 0.60 V, close to ss_hot.
+supply current at ss_cold_hv and ff_high_rc is 13.1 and 14.4 mA, above
+the 13 mA that the specification sets at the typical corner alone, so it
+is recorded and no row holds it, and `make crossings` exits 1 on it. The
+thinnest crossing is ss_low_rc (slow transistors with low resistors and
+capacitors at 105 C), where the NF estimate is 7.40 dB and v1db 0.60 V,
+close to ss_hot.
 
 13. Layout
 ----------
 
 layout/algmix_core.tcl draws algmix_core with the kit's own Magic device
-generators, and `make layout` writes the GDS. The core is 99.3 x 70.3 um.
+generators, and `make layout` writes the GDS. The core is 118.5 x 70.3 um.
 The quad is one row of eight units, D A B C C B A D with the right half
 mirrored, so both LO phases, both switch pairs and both outputs share one
 centroid, with a dummy at each end and one tap ring round the row. Over
 the quad, mix_p and mix_n and then lo_p and lo_n run as pairs between vss
 lines, and every stub of a pair reaches the far line of the pair, so both
-lines of a pair see the same wiring. Every DC path is drawn for the
-currents at ff_hot with the quad held (benches/core_currents.sp, 1.18 mA a
-unit) within the kit's limits at 105 C, and the layout log lists each
-path's narrowest width and fewest cuts. The device sizes are read from the
-schematic netlist that LVS reads.
+lines of a pair see the same wiring. cs_gate runs from CC's top plate to
+the CS as one m4 shape, node_b runs on m4, and every CS and quad finger is
+contacted at both ends. Every DC path is drawn for the currents at ff_hot
+with the quad held (benches/core_currents.sp) within the kit's limits at
+105 C, and the script reads each element of each path back from the drawn
+cell into its log. The device sizes are read from the schematic netlist
+that LVS reads.
 `signoff run signoff/algmix_core.toml` judges the core alone: zero DRC
 errors in KLayout and in Magic's full rules, an LVS match, its own row
 (S11 of the extracted core with L_in, the bias cell fed from the
@@ -502,7 +535,7 @@ row's figures are given below, from that run.
 =========================  =====  ======  =======
 Figure (core_match)        tt     ss_hot  ff_cold
 =========================  =====  ======  =======
-S11 of the core alone, dB  -19.9  -19.4   -15.7
+S11 of the core alone, dB  -18.6  -19.4   -14.8
 =========================  =====  ======  =======
 
 13.1 Current density
@@ -510,32 +543,73 @@ S11 of the core alone, dB  -19.9  -19.4   -15.7
 
 The technology LEF of the kit's standard cells gives average current
 limits at Tj = 90 C. They are derated by 0.56 for 105 C, from Black's
-equation with Ea 0.9 eV and n 2, to 1.58 mA/um on met1 and met2,
-3.8 mA/um on met3, 0.20 mA per mcon, 0.16 mA per via and 0.27 mA per
-via2. The currents are from the core_currents bench at ff_hot with the
-quad held, which puts a node's whole current through one switch pair
-(`signoff sim signoff/algmix.toml core_currents --corner ff_hot`, core
-extracted). The widths and cuts are the narrowest and fewest of each
-path in the layout script's own log, and a strip carries the current of
-its two fingers. The table gives the load of the worst element of each
-kind against its derated limit.
+equation with Ea 0.9 eV and n 2, to 1.568 mA/um on met1 and met2,
+3.808 mA/um on met3 and met4, 0.202 mA per mcon, 0.162 mA per via and
+0.269 mA per via2 or via3 cut. The layout script reads every element of
+every DC path back from the drawn cell, with the narrowest width or the
+fewest cuts and the number of sites that share the path's current, and
+prints it into the layout log. The currents are from the core_currents
+bench at ff_hot with the quad held, which puts a node's whole current
+through one switch pair. The table is written by `make current-table`
+(measure.current_table, from build/layout/algmix_core.log and
+`signoff sim signoff/algmix.toml core_currents --corner ff_hot`, core
+extracted) and gives each element's current and its load against the
+derated limit.
 
-===========  =======  ================  ================  ================  ================  ==============
-DC path      Current  Strip m1          mcon per strip    via1 per strip    via2 per stub     Track
-===========  =======  ================  ================  ================  ================  ==============
-CG source    2.47 mA  0.23 um, 34%      5 cuts, 12%       1 cut, 75%        2 x 8 stubs, 57%  CC plate (m3)
-CG drain     2.47 mA  0.23 um, 34%      2 cuts, 30%       1 cut, 75%        2 x 8 stubs, 57%  2 um m2, 78%
-CS source    2.55 mA  0.23 um, 18%      2 cuts, 16%       1 cut, 39%        2 x 16 stubs, 29% 2.4 um m2, 67%
-CS drain     2.55 mA  0.23 um, 18%      2 cuts, 16%       1 cut, 39%        2 x 8 stubs, 59%  2 um m2, 71%
-Quad unit    1.13 mA  0.26 um, 92%      3 cuts, 62%       3 cuts, 76%       4 x 2 stubs, 52%  2 um m2, 71%
-===========  =======  ================  ================  ================  ================  ==============
+===========  ============  =====  =======  =====  =====  ====
+Path         Element       Layer  Drawn    Sites  mA     Load
+===========  ============  =====  =======  =====  =====  ====
+rf_in_cg     strip         mcon   5 cuts   20     0.123  12%
+rf_in_cg     strip         via1   1 cut    20     0.123  76%
+rf_in_cg     strip         m1     0.23 um  20     0.123  34%
+rf_in_cg     bar           m2     0.50 um  13.33  0.185  24%
+rf_in_cg     stub on bar   via2   2 cuts   8      0.308  57%
+rf_in_cg     stub          m3     0.80 um  8      0.308  10%
+node_a_cg    strip         mcon   2 cuts   20     0.123  31%
+node_a_cg    strip         via1   1 cut    20     0.123  76%
+node_a_cg    strip         m1     0.23 um  20     0.123  34%
+node_a_cg    bar           m2     0.50 um  13.33  0.185  24%
+node_a_cg    stub on bar   via2   2 cuts   8      0.308  57%
+node_a_cg    stub landing  via2   4 cuts   8      0.308  29%
+node_a_cg    stub          m3     0.80 um  8      0.308  10%
+node_a_cg    track         m2     2.00 um  1      2.465  79%
+quad_unit    strip         mcon   3 cuts   3      0.395  65%
+quad_unit    strip         via1   3 cuts   3      0.395  81%
+quad_unit    strip         m1     0.32 um  3      0.395  79%
+quad_unit    strip pad     m2     0.36 um  3      0.395  70%
+quad_unit    bar           m2     0.52 um  3      0.395  48%
+quad_unit    stub on bar   via2   4 cuts   2      0.593  55%
+quad_unit    stub landing  via2   4 cuts   2      0.593  55%
+quad_unit    stub          m3     0.80 um  2      0.593  19%
+quad_unit    stub landing  via3   4 cuts   2      0.593  55%
+mix_p        line          m2     2.00 um  1      2.372  76%
+mix_n        line          m2     2.00 um  1      2.372  76%
+node_a_quad  track         m2     2.00 um  1      2.185  70%
+node_b_quad  track         m4     1.40 um  1      2.372  44%
+vss_cs       strip         mcon   2 cuts   60     0.063  16%
+vss_cs       strip         via1   1 cut    60     0.063  39%
+vss_cs       strip         m1     0.23 um  60     0.063  17%
+vss_cs       bar           m2     0.50 um  40     0.094  12%
+vss_cs       stub on bar   via2   2 cuts   24     0.157  29%
+vss_cs       stub landing  via2   4 cuts   24     0.157  15%
+vss_cs       stub          m3     0.80 um  24     0.157  5%
+vss_cs       strap         m2     2.40 um  1.846  2.040  54%
+node_b_cs    strip         mcon   2 cuts   60     0.063  16%
+node_b_cs    strip         via1   1 cut    60     0.063  39%
+node_b_cs    strip         m1     0.23 um  60     0.063  17%
+node_b_cs    bar           m2     0.50 um  15     0.251  32%
+node_b_cs    stub on bar   via2   2 cuts   12     0.314  58%
+node_b_cs    stub landing  via3   4 cuts   12     0.314  29%
+node_b_cs    stub          m3     0.80 um  12     0.314  10%
+node_b_cs    track         m4     1.40 um  1      3.767  71%
+===========  ============  =====  =======  =====  =====  ====
 
-Every element is within its derated limit. The thinnest is the met1 on
-each quad strip, at 92% with the quad held at ff_hot. Running, a unit
-carries half of that on average (0.57 mA). The m2 bars between the strips
-and the stubs carry at most one stub's share and stay under 70%. The
-current limits were checked by this table, against the script's own
-dimensions, and not by a tool.
+Every element is within 90% of its derated limit. The most loaded is the
+three via1 cuts on each quad strip, at 81% with the quad held at ff_hot.
+Running, a unit carries half of that on average. The node_b track from
+its pin to the CS carries the whole CS current (3.77 mA) on 1.4 um of
+met4. The vss strap is fed from the pin in its middle, so each side
+carries part of the CS current.
 
 13.2 Couplings
 ~~~~~~~~~~~~~~
@@ -547,16 +621,17 @@ both lines of a pair see the same wiring. The extracted couplings
 ==================  ======  ======
 Coupling, fF        mix_p   mix_n
 ==================  ======  ======
-lo_p                5.05    4.89
-lo_n                5.04    4.87
-node_a              3.67    3.66
-node_b              3.71    3.67
-vss                 4.58    4.86
-wiring in all       30.1    30.1
+lo_p                5.35    5.17
+lo_n                5.33    5.15
+node_a              3.24    3.24
+node_b              3.35    3.31
+vss                 4.46    4.69
+wiring in all       29.8    29.7
 ==================  ======  ======
 
-lo_p and lo_n couple 0.10 and 0.11 fF to vb_cg and under 0.05 fF to
-cs_gate. In the first drawing mix_p and mix_n had 13.9 and 15.2 fF of
+lo_p and lo_n couple 0.13 and 0.17 fF to vb_cg and under 0.01 fF to
+cs_gate. The lo-to-mix residue, (lo_p - lo_n) against (mix_p - mix_n),
+is -0.013 fF. In the first drawing mix_p and mix_n had 13.9 and 15.2 fF of
 wiring, and lo_p coupled 1.67 fF to mix_p and 3.72 fF to mix_n. The wider
 DC tracks and the shield lines double the wiring, which costs noise
 (section 6).
@@ -799,19 +874,19 @@ comes from the model.
 =====================================  =====  =======  ======  =======  ======
 Figure                                 tt     ss_cold  ss_hot  ff_cold  ff_hot
 =====================================  =====  =======  ======  =======  ======
-Max gain, whole circuit, dB            35.92  37.22    30.80   37.49    35.92
-Max gain, model, dB                    36.37  37.39    31.33   37.69    36.32
-Model error, dB (at most 1)            0.45   0.17     0.54    0.20     0.40
-Gain at vctl 0, high range, model, dB  14.83  17.41    12.92   13.67    14.15
-Gain at vctl 0, low range, model, dB   2.44   3.87     2.80    1.39     1.07
-IIP3, low range, vctl 0, model, dBm    -0.48  -1.86    -2.04   -0.46    -0.86
-DSB NF estimate, model, dB             6.02   5.40     7.77    4.91     6.69
-S11 at 2.44 GHz, model, dB             -20.9  -20.4    -20.6   -15.9    -20.5
-Supply current, model, mA              11.8   9.9      10.8    12.9     14.1
-Commutation gain c                     0.618  0.603    0.621   0.609    0.589
+Max gain, whole circuit, dB            36.91  38.10    31.80   38.34    36.54
+Max gain, model, dB                    37.42  38.41    32.37   38.62    36.93
+Model error, dB (at most 1)            0.51   0.30     0.56    0.28     0.39
+Gain at vctl 0, high range, model, dB  15.87  18.43    13.95   14.60    14.75
+Gain at vctl 0, low range, model, dB   3.48   4.88     3.83    2.33     1.68
+IIP3, low range, vctl 0, model, dBm    -1.66  -3.24    -3.16   -1.47    -0.69
+DSB NF estimate, model, dB             5.67   5.15     7.32    4.68     6.10
+S11 at 2.44 GHz, model, dB             -19.5  -19.3    -20.7   -15.2    -18.9
+Supply current, model, mA              12.9   10.8     11.7    14.1     15.4
+Commutation gain c                     0.619  0.601    0.622   0.605    0.589
 =====================================  =====  =======  ======  =======  ======
 
-The model reads 0.2 to 0.5 dB above the whole circuit. The quad's
+The model reads 0.3 to 0.6 dB above the whole circuit. The quad's
 commutation is taken from its own transient with the LO running, because
 the share of the LO period with both gates above vdd/2 does not predict
 it. At ss_cold that share is 40 % while c stays at 0.59. IIP3 meets the
@@ -834,17 +909,18 @@ the sign-off run at the same corners.
 ==============================================  =======  =======
 IIP3, dBm                                       tt       ss_cold
 ==============================================  =======  =======
-Transistors, -27 dBm per tone                   -0.22    -1.16
-Transistors, -21 dBm per tone                   -0.39    -1.70
-Slope of the products, dB per dB                3.11     3.24
-Model (sign-off run)                            -0.48    -1.86
+Transistors, -27 dBm per tone                   -1.28    -2.38
+Transistors, -21 dBm per tone                   -1.62    -3.14
+Slope of the products, dB per dB                3.18     3.35
+Model (sign-off run)                            -1.66    -3.24
 ==============================================  =======  =======
 
-The model reads within 0.3 dB of the transistors at tt and within 0.7 dB
-at ss_cold. The products rise a little faster than 3 dB per dB at
-ss_cold, where the two products differ by about 3 dB, so the intercept
-there depends on the tone level by 0.5 dB. Each corner took about 100
-CPU s.
+The model reads within 0.4 dB of the transistors at tt and within
+0.9 dB at ss_cold, on the low side. The products rise a little faster
+than 3 dB per dB at ss_cold, so the intercept there depends on the tone
+level by 0.7 dB. The larger CS (section 6) puts about 1 dB more signal
+into the VGA, which takes about 1.2 dB off the intercept against the
+design before it.
 
 The planted range fault (the range line through a kit inverter in the
 analog level) moves the model as it moves the circuit. On a copy with the
@@ -865,12 +941,13 @@ its size beside it. The main sizes are given below.
 ============  ==============================================================
 Cell          Main devices
 ============  ==============================================================
-algmix_core   CG nfet W 80 um, CS nfet W 160 um (27 mS, sized for the least
-              CG residue), both L 0.15 um, quad 4 x nfet W 24 um L 0.18 um,
-              CS coupling 3.2 pF and gate resistor 2.1 kohm, input shunt
-              0.2 pF
-mixer_load    R_mix 334 ohm, LVT pMOS bleeders 0.3 mA behind 0.65 V of poly,
-              MIMs across the outputs for a pole near 0.8 GHz
+algmix_core   CG nfet W 80 um (20 mS, sets the match), CS nfet W 240 um
+              (3.0 mA, 37 mS at tt), both L 0.15 um, quad 4 x nfet W 24 um
+              L 0.18 um, CS coupling 3.2 pF and gate resistor 2.1 kohm,
+              input shunt 0.08 pF
+mixer_load    R_mix 334 ohm, LVT pMOS bleeders of 32 um (0.26 mA, node_a)
+              and 60 um (0.96 mA, node_b) on degeneration poly, MIMs
+              across the outputs for a pole near 0.8 GHz
 vga           LVT pair W 200 um L 0.15 um on split 2 mA tails, 237 ohm range
               resistor, LVT cascode from a 7/8 vdd divider, R_fix 1 kohm,
               LVT triode pMOS, pMOS bleeders and trim with common-mode loop

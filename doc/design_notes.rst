@@ -130,6 +130,132 @@ extracted.
    source contacts 0.24 dB more with resistance. The datasheet, section
    6, gives the breakdown.
 
+1.12 Noise figure with wire resistance
+   The aims after 1.11 were an NF estimate at ss_hot of at most 7.9 dB
+   with the core extracted with wire resistance (`make rc`, aim
+   7.7 dB), at most 7.6 dB in the sign-off run and at most 7.8 dB in
+   every mismatch sample, with every other row met and the supply
+   current within 13 mA at tt. Three attempts were made. The first
+   two were run on the schematic at ss_hot with `signoff sim
+   signoff/algmix.toml noise conversion --schematic`, against 7.46 dB
+   for the design of that time.
+
+   The first attempt weighted the branches, which 1.11 names as the way
+   to lower the CS floor. A CS of W 320 um on the same current fed
+   node_b through a cascode of 96 um, and two cascodes of 12 um took
+   the rest of its current to mix_p and mix_n, where it is common
+   mode, with the cascode gate on an ideal source. The NF estimate at
+   ss_hot rose to 9.06, 8.94 and 9.18 dB with the cascode gate at 1.1,
+   1.3 and 1.45 V, and the gain at tt fell by up to 3 dB. The CS drain
+   sat at 0.28 V at tt, where the short CS carried 1.44 mA against its
+   replica's 2.2 mA, and the splitter's drain pole turned the CS
+   current's phase against the CG's. node_b has no room for a cascode,
+   so the attempt was dropped.
+
+   The second attempt raised the CS's gm on the same gate bias and let
+   the node_b bleeder take the added DC, so that the quad keeps its
+   current. With equal loads the CS and CG add about gamma whatever
+   the CS size, but the larger CS signal lowers the share of R_mix,
+   the quad, the bleeders and the VGA. The bleeders' own drain
+   capacitance on node_a and node_b proved as costly as the wiring's.
+
+   ==============================================  ==============
+   CS and bleeders (schematic)                     NF at ss_hot
+   ==============================================  ==============
+   CS W 200 um, node_b bleeder W 187 um            7.30 dB
+   CS W 240 um, node_b bleeder W 368 um            7.26 dB
+   CS W 240 um, node_b bleeder W 240 um            7.15 dB
+   CS W 240 um, node_b bleeder W 160 um            7.09 dB
+   CS W 240 um, node_b bleeder W 100 um            7.03 dB
+   The same at W 60 um, node_a bleeder W 32 um     6.98 dB
+   CS W 200 um with the bleeders of the line above 7.17 dB
+   Node_b bleeder W 104 um at 1.3 mA (kept)        7.04 dB
+   ==============================================  ==============
+
+   The CS is W 240 um (nf 120) on the unchanged bias, 3.0 mA and 37 mS
+   at tt against the CG's 19.4 mS. The node_a bleeder is 32 um on 7 um
+   of poly (0.26 mA) and the node_b bleeder 104 um on 1.65 um of
+   2.85 um wide poly (1.3 mA), so each side of the quad carries about
+   1.75 mA as before. With the node_b bleeder at 60 um the quad drew
+   0.26 mA more, and its least V_DS - V_dsat over the on-phases at
+   ff_hot fell from 35 and 43 mV (node_a and node_b switches, design
+   before the change) to -6 and 6 mV. At 104 um it is 28 and 41 mV
+   (schematic, conversion at ff_hot, read from the switches' vds and
+   vdsat). The supply current at tt rose from 11.50 to 12.44 mA on the
+   schematic (12.85 mA with the core extracted in the sign-off run,
+   0.15 mA under the row), and the CG's share of the added noise from
+   0.5 to 1.5% at tt, because the drive is no longer equal (datasheet,
+   section 6).
+
+   The third attempt redrew the core's wiring, measured at ss_hot with
+   `signoff sim signoff/algmix.toml noise` (C) and `signoff sim
+   rc/algmix.toml noise` (RC) on the core extracted from each drawing,
+   with the wider CS and the bleeders of 60 um (node_b) and 32 um.
+
+   ================================================  =======  =======
+   Drawing                                           C, dB    RC, dB
+   ================================================  =======  =======
+   Drawing of 1.11 with the wider CS                 7.380    7.762
+   cs_gate one m4 shape, no m3 step and its via3     7.382    7.689
+   Two-cut via1 and via2 on the CS gate stubs        7.388    7.686
+   CS drain strips contacted at their own bar only   7.377    7.674
+   node_b on 1.4 um of m4 with via3 landings         7.365    7.656
+   Strips anchored at their bar, quad strip m1 0.32  7.356    7.658
+   CS drain mcon 30%, 1 x 2 via3 on the gate stubs   7.355    7.651
+   Quad gates contacted at both ends                 7.355    7.625
+   lo lines 0.6 um wide                              7.353    7.622
+   rf_in pin on CC's bottom plate                    7.353    7.619
+   ================================================  =======  =======
+
+   The cs_gate step had run on m3 between the quad and the CS with a
+   2 x 2 via3 array at each end, and the new strap passes CBYP's tab on
+   m4. The two-cut stubs added cs_gate capacitance and were not kept.
+
+   cs_gate from CC's top plate to the 120 CS gates fell from 5.71 to
+   3.39 ohm (1.95 ohm of it inside the row) and lo_p and lo_n to their
+   gates from 25.8 and 25.2 to 14.0 and 13.6 ohm. node_b's wiring fell
+   from 72.4 to 65.2 fF. Tying the CS tap ring to the vss strap at every
+   column (RC 7.797 dB), the quad ring at every gap (7.697 dB) and CS
+   source strips contacted over 60% (7.685 dB) were tried with the
+   node_b bleeder at 104 um and not kept, against 7.691 dB.
+
+   With the node_b bleeder at 104 um the final drawing gave 7.42 dB at
+   ss_hot in a sign-off run, 7.69 dB with wire resistance (`make rc`)
+   and at most 7.50 dB in the eight mismatch samples, so all three aims
+   were met. With the smaller CIN of 1.13 the figures are 7.34, 7.61
+   and 7.42 dB. The resistance figures are those of `make rc`,
+   whose wire-resistance table is in the datasheet (section 6.1). In
+   the RC netlist the CS body reaches vss only through the li of its
+   tap ring (about 600 ohm, spread), and tying it to vss raised the RC
+   figure by 0.11 dB, so that figure leans on a weakly tied body that
+   neither netlist models as silicon would.
+
+1.13 Input match with the larger CS
+   The 240 um CS puts about 53 fF more on rf_in through CC, and with the
+   core extracted S11 fell from -20.0 to -16.0 dB at tt and from -15.7
+   to -14.0 dB at ff_cold, still within the -8 dB row. CIN, the input
+   shunt that L_in tunes out with the rest of the pin capacitance, was
+   made smaller (extracted core, `signoff sim signoff/algmix.toml noise
+   match`).
+
+   ======  ==============  ==============  =================
+   CIN     S11 tt, dB      S11 ff_cold,    NF ss_hot, dB
+                           dB
+   ======  ==============  ==============  =================
+   10 um   -16.0           -14.0           7.42
+   7.6 um  -17.7           -14.6           7.37
+   6 um    -18.7           -14.9           7.34
+   4 um    -18.9           -15.9           12.4
+   ======  ==============  ==============  =================
+
+   The 4 um run was made on a drawing that DRC and LVS had not checked,
+   and the cause of its 12.4 dB was not traced. Its S11 at ss_hot
+   (-17.4 dB) was also worse than at 6 um, so CIN is 6 x 6 um
+   (0.08 pF). The smaller plate first
+   moved CBYP's plate off the vss stubs beside the pin and 0.1 um from
+   the cs_gate drop (met3.2, met3.3d), so CIN keeps the slot of a
+   10 um plate in the MIM row.
+
 2. IF VGA
 ---------
 
@@ -561,6 +687,22 @@ extracted.
    between 34 and 36 um. The step is now on m3 with a via3 array at each
    end, so the vb_cg strap passes over it, and the script stops if a
    device's L would change the generator's 0.48 um finger pitch.
+
+6.12 Current table from the script's notes
+   The layout log listed each DC path from the widths that the script
+   meant to draw, and so it missed a neck of 0.23 um in the m1 of every
+   quad source strip, between +0.02 and +0.51 um, where it gave
+   0.26 um. With the 240 um CS (section 1.12) the old drawing also put
+   the whole CS current, 3.77 mA at ff_hot with the quad held, on the
+   2 um m2 node_b segment between the pin and the CS, at 116% of the
+   derated limit, and the neck at 120%. The script now reads every
+   element back from the drawn cell, sampling each one every 5 nm along
+   its length, and prints the narrowest width or fewest cuts and the
+   number of sites that share the path's current. node_b runs on 1.4 um
+   of m4 (71%) and the quad strip m1 is 0.32 um (79%). The worst element
+   is the quad strip's three via1 cuts at 81%, and they would be at 89%
+   if the node_b bleeder carried 0.3 mA less. Reading the drawing back
+   takes `make layout` from about 1 s to about 17 s.
 
 7. Sign-off time
 ----------------

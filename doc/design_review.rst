@@ -428,3 +428,110 @@ figures.
        lo_q_n, and one run with the LO 2 degrees off quadrature.
      - iq_conversion (iq_phase, iq_imbalance, iq_image_rejection,
        iq_image_rejection_mismatch), fault lo_q_swap, make iq-skew
+
+7. Review of the noise with wire resistance
+-------------------------------------------
+
+A review of the signed-off design measured the NF estimate with the core
+extracted with wire resistance, read the core's current table against
+the drawing, and read its schematic and layout script. The change made
+for it (a CS of 1.9 times the CG's gm with resized bleeders, section 1
+of the datasheet) was then read against the specification by a reviewer
+with no part in it, who made runs outside CI. Rows 38 to 41 are the
+first review's findings and the plan review's finding on bleeding, and
+rows 42 to 47 the second reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - With wire resistance the NF estimate at ss_hot was 8.21 dB, above
+       the specification's 8 dB, and 7.92 dB even with no resistance on
+       vss and cs_gate, so rewiring alone could not hold the row.
+     - major
+     - CS W 240 um (37 mS against the CG's 19.4 mS at tt) on the same
+       bias, smaller bleeders on node_a and node_b, cs_gate drawn as one
+       m4 shape, node_b on m4, quad gates contacted at both ends
+       (design notes, section 1.12).
+     - make rc (noise at ss_hot, wire-resistance table), nf_dsb and
+       nf_dsb_mismatch rows
+   * - 39
+     - The current table was built from the script's notes: a quad
+       source strip narrows to 0.23 um of m1 (104%) where the table said
+       0.26 um, and the node_b segment to the CS carried 81%, not 71%.
+     - major
+     - The layout script reads every DC element back from the drawn cell
+       and prints it. The strip m1 is 0.32 um and node_b runs on 1.4 um
+       of m4. Every element is within 81% (design notes, section 6.12).
+     - make layout (layout log), core_currents at ff_hot, datasheet
+       section 13.1
+   * - 40
+     - algmix_core.sch joined its devices by labels alone, and the layout
+       script used abbreviated names and kept a dead variable.
+     - minor
+     - Wired schematic with labels at the ports only, whole-word names in
+       the script, the dead variable removed.
+     - lvs in signoff/algmix_core.toml
+   * - 41
+     - More bleeding buys almost no NF and leaves the quad 1.0 mA a node,
+       so it clips at the P1dB row (plan review).
+     - major
+     - Not used as a lever. R_mix stays 334 ohm and each side of the quad
+       about 1.75 mA. The node_b bleeder takes only the CS's added DC, and
+       both bleeders were made smaller for less node capacitance.
+     - ip1db at every corner, ip1db_mismatch at ss_cold
+   * - 42
+     - The CS-drain fault patch no longer applied to the wired schematic,
+       so the fault check could not run.
+     - blocking
+     - The patch moves the CS drain's wire onto node_a, and its layout
+       part follows the renamed script.
+     - faults check of signoff/algmix.toml (cs_drain_on_node_a)
+   * - 43
+     - With a 60 um node_b bleeder (0.96 mA) the quad drew 0.26 mA more,
+       and its least V_DS - V_dsat at ff_hot fell to -6 and 6 mV
+       (node_a and node_b switches), against 35 and 43 mV before.
+     - major
+     - node_b bleeder 104 um at 1.3 mA, which returns each side of the
+       quad to its former DC: 28 and 41 mV at ff_hot.
+     - conversion at ff_hot on the schematic with the switches' vds and
+       vdsat (design notes, section 1.12). No row holds it, because the
+       extracted core's devices are renumbered. cg_max at ff_hot.
+   * - 44
+     - The 2 um m2 node_b segment from the pin to the CS carried the
+       whole CS current at ff_hot, 108% of the derated limit.
+     - major
+     - node_b on 1.4 um of m4, 71%.
+     - layout log and core_currents at ff_hot (datasheet, section 13.1)
+   * - 45
+     - The specification's technique sets g_m,CS equal to g_m,CG. At 1.9
+       times the CG's gm the CG noise cancels only in part and the node
+       currents are unequal, while the documents still described the
+       equal design.
+     - major
+     - The departure and its reason are stated in the datasheet
+       (sections 1 and 6) and the design notes (1.12). The CG's share of
+       the added noise is printed (0.9% at tt, 1.1% at ss_hot).
+     - noise_contrib at tt and ss_hot on the schematic (datasheet,
+       section 6)
+   * - 46
+     - The quad's DC imbalance between node_b and node_a rose from 0.03 to
+       0.27 mA at tt, and the LO-to-IF feedthrough over eight mismatch
+       samples from -38.4 to -32.9 dBV to -33.3 to -24.6 dBV.
+     - minor
+     - The node_b bleeder at 1.3 mA balances the two sides' DC again.
+       The sign-off run still reads -32.3 to -26.6 dBV, against -37.0 to
+       -29.4 dBV before the change, and no row holds the figure.
+     - lo_if_feedthrough (reported figure of the sign-off run)
+   * - 47
+     - The input P1dB is now thinnest at ss_cold (-13.25 dBm), while its
+       mismatch row ran at ff_cold.
+     - minor
+     - The mismatch row runs at ss_cold.
+     - ip1db_mismatch

@@ -41,18 +41,18 @@ built after that run. The datasheet, doc/datasheet.rst, has every corner.
 
 | Row (bench) | Limit | tt | Worst corner |
 |---|---|---|---|
-| Conversion gain, high range, max (conversion) | >= 16 dB | 36.0 dB | 30.8 dB (ss_hot) |
+| Conversion gain, high range, max (conversion) | >= 16 dB | 37.0 dB | 31.8 dB (ss_hot) |
 | Gain span, high range (conversion) | >= 12 dB | 21.5 dB | 18.3 dB (ss_hot) |
-| Input P1dB, low range, min gain (compression) | >= -16 dBm | -10.8 dBm | -11.7 dBm (ss_cold) |
-| DSB NF estimate, high range, max gain (noise) | <= 8 dB | 6.02 dB | 7.80 dB (ss_hot) |
-| S11, 2.40 to 2.4835 GHz (match) | <= -8 dB | -20.0 dB | -15.7 dB (ff_cold) |
+| Input P1dB, low range, min gain (compression) | >= -16 dBm | -11.6 dBm | -12.9 dBm (ss_cold) |
+| DSB NF estimate, high range, max gain (noise) | <= 8 dB | 5.67 dB | 7.34 dB (ss_hot) |
+| S11, 2.40 to 2.4835 GHz (match) | <= -8 dB | -18.7 dB | -14.9 dB (ff_cold) |
 | Wake-up, enable to gain within 1 dB (wake) | <= 200 ns | 128.6 ns | 130.4 ns (ss_cold, ss_hot) |
-| Supply current with LO buffer (conversion) | <= 13 mA at tt | 11.8 mA |  |
-| Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 36.0 dB | 30.9 dB (ss_hot) |
+| Supply current with LO buffer (conversion) | <= 13 mA at tt | 12.9 mA |  |
+| Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 37.0 dB | 31.8 dB (ss_hot) |
 | Ready after the gain has settled (wake) | >= 0 ns | 24.6 ns | 24.5 ns (ff_cold, ff_hot) |
-| Model against transistors, max gain (model) | <= 1 dB | 0.45 dB | 0.54 dB (ss_hot) |
-| IIP3, low range, min gain (model, stretch) | >= -8 dBm | -0.5 dBm | -2.0 dBm (ss_hot) |
-| Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot |  | 1.12 uA (ff_hot) |
+| Model against transistors, max gain (model) | <= 1 dB | 0.51 dB | 0.56 dB (ss_hot) |
+| IIP3, low range, min gain (model, stretch) | >= -8 dBm | -1.7 dBm | -3.2 dBm (ss_cold) |
+| Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot |  | 1.13 uA (ff_hot) |
 | Sequencer testbench, failed checks (logic) | 0 | 0 |  |
 | Sequencer reset test, unknown outputs (logic) | 0 | 0 |  |
 | Sequencer setup slack, 5% derate (flow) | >= 0 ns | | 4.91 ns (slow) |
@@ -63,10 +63,11 @@ The noise figure is an estimate from .noise with the quad held in each static
 LO state, referred through the commutation gain that the noise bench
 measures at its own corner, because ngspice has no periodic noise
 analysis. With the core extracted with wire resistance as well (`make
-rc`, outside CI) the estimate at ss_hot is 8.21 dB, above the 8 dB row,
-so that row rests on the capacitance-only extraction of sign-off (the
-datasheet, section 6.1). Mismatch rows (eight fixed-seed samples of gain
-and NF at ss_hot and of P1dB at ff_cold) and the crossings of the
+rc`, outside CI) the estimate at ss_hot is 7.61 dB (the datasheet,
+section 6.1). The supply current at tt is 12.85 mA, 0.15 mA under its
+row, because the CS runs at 1.9 times the CG's gm for noise (the
+datasheet, section 6). Mismatch rows (eight fixed-seed samples of gain
+and NF at ss_hot and of P1dB at ss_cold) and the crossings of the
 operating range are in the datasheet.
 
 ## Quadrature version
@@ -108,15 +109,16 @@ phase row. `make iq-skew` runs the LO 2 degrees off quadrature at tt
 layout/algmix_core.tcl draws algmix_core (CG, CS, the quad, the three MIMs
 and the gate resistor) with the kit's own Magic device generators, taking
 every size from the netlist that LVS reads, and `make layout` writes
-build/layout/algmix_core.gds. The core is 99.3 x 70.3 um. The quad is one
+build/layout/algmix_core.gds. The core is 118.5 x 70.3 um. The quad is one
 row of eight units, D A B C C B A D with the right half mirrored, so both
 LO phases, both switch pairs and both outputs share one centroid, with a
 dummy at each end and one tap ring round the row. Every DC path is drawn
-within the kit's current density at 105 C, and the mix and lo pairs run
-between vss lines. signoff/algmix_core.toml judges the core alone: zero
+within 90% of the kit's current density at 105 C, as the script reads
+it back from the drawn cell (`make current-table`), and the mix and lo
+pairs run between vss lines. signoff/algmix_core.toml judges the core alone: zero
 DRC errors in KLayout and in Magic's full rules, an LVS match, and its
 own row (S11 of the extracted core with L_in, the bias cell and the
-mixer load, at most -10 dB, -15.7 dB worst at ff_cold in `signoff run
+mixer load, at most -10 dB, -14.8 dB worst at ff_cold in `signoff run
 signoff/algmix_core.toml`). `make layout-plot` draws the picture below.
 
 ![algmix_core layout](doc/algmix_core_layout.png)
@@ -160,7 +162,9 @@ plots` runs the datasheet curves and `make crossings` each block's
 shortest bench at the crossings of the operating range, with algmix_iq's
 conversion bench, both outside CI.
 `make rc` runs the noise, conversion and match benches with the core
-extracted with wire resistance, `make twotone` a two-tone run on
+extracted with wire resistance and prints the resistance of each of the
+core's paths, `make current-table` the core's current table at ff_hot,
+`make twotone` a two-tone run on
 transistors, and `make swing` the output compression at maximum gain,
 all outside CI. `make gatelevel` runs
 the routed sequencer at transistor level in the wake bench at ss_cold,
@@ -189,10 +193,9 @@ one bench at one corner while designing.
 ## Status
 
 Every block is built and every row of the specification and of the project
-is met at every corner with the core extracted. The noise figure aims set
-beyond the row (7.5 dB at ss_hot with the core extracted, 7.7 dB with
-wire resistance and in every mismatch sample) are not met, and with wire
-resistance the estimate at ss_hot is above the row. algmix_iq meets every
+is met at every corner with the core extracted. The NF estimate at ss_hot
+is 7.34 dB with the core extracted, 7.61 dB with wire resistance as well
+and at most 7.42 dB in the eight mismatch samples. algmix_iq meets every
 row on the schematic except the node headroom at ss_hot (0.240 V against
 0.25 V), its first wake from cold at ss_cold ends below the settled gain,
 and its core is not drawn. signoff/pending lists what is still open.
