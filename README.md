@@ -155,9 +155,10 @@ On this machine's 8 cores it took 173 s, set by the wake bench. `make test` is t
 xschem cells, draws the core, compiles the sequencer and the model, runs
 the measurement tests and runs `signoff run` on every configuration in
 signoff/, printing the time of each configuration and signoff's own time
-for each check. `bash .ci/run` took 23 min 4 s on 8 cores in a fresh
-clone with an empty HOME (732 s of it for signoff/algmix.toml and 630 s
-for signoff/algmix_iq.toml). `make
+for each check. `bash .ci/run` took 26 min 15 s on 8 cores in a fresh
+clone with an empty HOME (775 s of it for signoff/algmix.toml and 730 s
+for signoff/algmix_iq.toml), and its ngspice runs that print their
+elapsed time summed 7,649 s. `make
 plots` runs the datasheet curves and `make crossings` each block's
 shortest bench at the crossings of the operating range, with algmix_iq's
 conversion bench, both outside CI.
