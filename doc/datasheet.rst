@@ -197,7 +197,7 @@ Input P1dB, low range, dBm              >= -16      -11.6  -12.9    -11.6   -12.
 DSB NF estimate, dB (noise)             <= 8        5.67   5.16     7.34    4.65     6.07
 S11, 2.40 to 2.4835 GHz, dB (match)     <= -8       -18.7  -18.5    -19.5   -14.9    -18.2
 Wake-up, ns (wake)                      <= 200      128.6  130.4    130.4   128.6    128.6
-Ready after settling, ns (wake)         >= 0        24.6   25.4     25.4    24.5     24.5
+Ready after settling, ns (wake) [#]_    >= 0        24.6   25.4     25.4    24.5     24.5
 Gain after wake-up, dB (wake)           >= 16       37.0   37.2     31.8    38.1     36.6
 Supply current, mA (conversion)         <= 13 (tt)  12.9   10.8     11.7    14.1     15.3
 Model error, max gain, dB (model)       <= 1        0.51   0.30     0.56    0.28     0.39
@@ -211,12 +211,16 @@ Reference settling, ns (ref_start)      <= 94       39.9   27.4     51.1    35.9
 IIP3, low range, min gain, dBm (model)  >= -8       -1.7   -3.2     -3.2    -1.5     -0.7
 ======================================  ==========  =====  =======  ======  =======  ======
 
+.. [#] Read against the gain at the end of each wake. At ss_cold that gain
+   has not settled (section 9), so the margin there is smaller than shown.
+
 The supply current row holds at tt alone, as the specification sets it,
 and the other corners are printed and gate nothing. At tt it is
 12.85 mA, 0.15 mA under the limit, because the CS carries 3.0 mA
 (section 6). The IIP3 row is a stretch row from the model. The other
-stretch rows gate nothing either: the power-down current with the LO and
-clock running is 1.13 uA at ff_hot (at most 2 uA asked), and the
+stretch rows gate nothing either: the power-down current from vdd with
+the LO and clock running is 1.13 uA at ff_hot (at most 2 uA asked), while
+the 20 uA reference keeps running into iref (section 3.1), and the
 LO-to-IF feedthrough at the IF output over eight fixed-seed mismatch
 samples at tt runs from -32.3 to -26.6 dBV. The NF estimate at ss_hot is
 7.34 dB with the core extracted and 7.61 dB with wire resistance as well
@@ -407,12 +411,15 @@ Time from en   Event
 The wake bench runs the whole circuit with the sequencer RTL in Icarus
 through d_cosim, behind kit buffers and a kit clock gate at transistor
 level. It wakes once from cold with en 1 ns before a clock edge, so fc is
-released at the earliest (100.0 to 101.8 ns to settle), and once,
-after 18 ns of power-down, with en 1 ns after an edge, so fc is released
-at the latest (128.6 to 130.4 ns), and reports the worse. Each wake
-ends after ready, and the final gain is read over its last three IF
-periods. The curve below is the tt run of `make main`, drawn by
-doc/plots.py.
+released at the earliest (100.0 to 101.8 ns to settle, against an
+unsettled gain at ss_cold), and once, after 18 ns of power-down, with en
+1 ns after an edge, so fc is released at the latest (128.6 to 130.4 ns),
+and reports the worse. Each wake ends after ready, and the final gain is
+read over its last three IF periods. At ss_cold the first wake from cold
+is still rising at that point. Its gain after wake-up (37.2 dB) is 0.9 dB
+under the conversion gain (section 5), so the first-wake settling and the
+ready margin at that corner are read against a gain that has not settled.
+The curve below is the tt run of `make main`, drawn by doc/plots.py.
 
 .. image:: wake_tt.png
 
@@ -789,9 +796,12 @@ Figure (wake, ss_cold)             RTL         Routed netlist   Limit
 =================================  ==========  ===============  ========
 Wake-up, ns                        130.4       130.4            <= 200
 First wake, ns                     98.2        101.8
-Ready after settling, ns           25.4        25.5             >= 0
+Ready after settling, ns [#]_      25.4        25.5             >= 0
 Gain after wake-up, dB             36.4        36.4             >= 16
 =================================  ==========  ===============  ========
+
+.. [#] Read against the gain at the end of each wake, which at ss_cold has
+   not settled (section 9), so the margin is smaller than shown.
 
 The routed netlist releases fc a few ns later than the RTL, so the first
 wake settles one step of the settling search later. The RTL figures are

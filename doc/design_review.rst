@@ -535,3 +535,26 @@ rows 42 to 47 the second reviewer's.
      - minor
      - The mismatch row runs at ss_cold.
      - ip1db_mismatch
+
+8. Review of the wake-up and power-down figures
+-----------------------------------------------
+
+The wake-up and power-down figures of the documents were read against the
+sign-off run's own tables, which gave the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - At ss_cold the wake gain was read before settling (0.9 dB under
+       the conversion gain), and the power-down current omitted the
+       running 20 uA reference.
+     - minor
+     - Datasheet and README qualify both.
+     - documents only

@@ -49,10 +49,10 @@ built after that run. The datasheet, doc/datasheet.rst, has every corner.
 | Wake-up, enable to gain within 1 dB (wake) | <= 200 ns | 128.6 ns | 130.4 ns (ss_cold, ss_hot) |
 | Supply current with LO buffer (conversion) | <= 13 mA at tt | 12.9 mA |  |
 | Gain after wake-up, whole circuit with sequencer (wake) | >= 16 dB | 37.0 dB | 31.8 dB (ss_hot) |
-| Ready after the gain has settled (wake) | >= 0 ns | 24.6 ns | 24.5 ns (ff_cold, ff_hot) |
+| Ready after the gain has settled, against the gain at the end of each wake (wake) | >= 0 ns | 24.6 ns | 24.5 ns (ff_cold, ff_hot), less at ss_cold, where that gain has not settled |
 | Model against transistors, max gain (model) | <= 1 dB | 0.51 dB | 0.56 dB (ss_hot) |
 | IIP3, low range, min gain (model, stretch) | >= -8 dBm | -1.7 dBm | -3.2 dBm (ss_cold) |
-| Power-down current, LO running (powerdown, stretch) | <= 2 uA at ff_hot |  | 1.13 uA (ff_hot) |
+| Power-down current from vdd, LO running (powerdown, stretch) | <= 2 uA at ff_hot |  | 1.13 uA (ff_hot), and the 20 uA reference keeps running into iref |
 | Sequencer testbench, failed checks (logic) | 0 | 0 |  |
 | Sequencer reset test, unknown outputs (logic) | 0 | 0 |  |
 | Sequencer setup slack, 5% derate (flow) | >= 0 ns | | 4.91 ns (slow) |
