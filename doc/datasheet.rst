@@ -795,13 +795,14 @@ the two runs.
 Figure (wake, ss_cold)             RTL         Routed netlist   Limit
 =================================  ==========  ===============  ========
 Wake-up, ns                        130.4       130.4            <= 200
-First wake, ns                     98.2        101.8
-Ready after settling, ns [#]_      25.4        25.5             >= 0
+First wake, ns [#end]_             98.2        101.8
+Ready after settling, ns [#end]_   25.4        25.5             >= 0
 Gain after wake-up, dB             36.4        36.4             >= 16
 =================================  ==========  ===============  ========
 
-.. [#] Read against the gain at the end of each wake, which at ss_cold has
-   not settled (section 9), so the margin is smaller than shown.
+.. [#end] Read against the gain at the end of each wake, which at
+   ss_cold has not settled (section 9), so the first wake takes longer
+   and the margin is smaller than shown.
 
 The routed netlist releases fc a few ns later than the RTL, so the first
 wake settles one step of the settling search later. The RTL figures are
